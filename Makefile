@@ -17,6 +17,7 @@ $(BIN)/python: pyproject.toml
 
 library: $(BIN)/python
 	$(BIN)/python -m gusset build
+	$(BIN)/python -m gusset fets
 
 # Refresh the committed abstracts and models from a build
 views: library

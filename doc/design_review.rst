@@ -54,10 +54,19 @@ Findings of the design review
        slice's sleep current must match the single-device off current scaled
        by the footer's width.
      - ``signoff/gusset.toml`` sets ``gmin=1e-15`` and ``abstol=1e-15`` in
-       its ``[spice]`` options for every simulation that signoff runs. The
-       single-device gmin test and the clamp's sleep figure come with the
-       output clamp, under ``gusset:spec:clamp_*`` and
-       ``library:clamp0_1``.
+       its ``[spice]`` options for every simulation that signoff runs, and
+       ``gusset/spice.py`` sets both for the project's own runs and refuses
+       a higher value. ``tests/test_spice.py`` runs one off pfet_01v8_hvt
+       (1 um, tt, 25 C) at gmin 1e-15 and 1e-17 S and fails beyond 10%; the
+       two read 1.5155 and 1.5137 pA. The clamp bench reads its sleep
+       current from an operating point. ``tests/test_clamp.py`` holds that
+       figure at ss_100C_1v60 to one-device runs of the three off devices.
+       Their channel currents times their widths come to 0.45 of the
+       extracted figure, because the drains of n1, sb and X leak into their
+       wells as much again, so that case stands as a strict xfail. Given
+       their drains' drawn area and perimeter, the one-device runs agree
+       with the extracted figure to within 1%. The footer slice's sleep
+       check must count the gated diffusions' junctions in the same way.
    * - **R3** Sizing limits without a fixed workload
      - Serious
      - With only a lower limit on peak_ratio, one footer_x8 under 32 inv_1
@@ -132,7 +141,12 @@ Findings of the design review
        sky130_fd_pr__nfet_01v8) and 0.42 um (drawn). Magic treats only a
        plain nfet_01v8 under areaid.sc as a standard-cell nfet, so an
        nfet_01v8_lvt under the marker still needs the full width of
-       difftap.2.
+       difftap.2. ``signoff/fet.toml`` draws every device at 0.42 um and at
+       the least length its model bins cover, read from
+       ``rules/model_bins.toml``, and its fet_matrix bench simulates each at
+       all three corners, so a size that the FET accepts but ngspice can't
+       simulate would fail there. ``tests/test_matrix.py`` checks that the
+       lengths come from the bins.
    * - **R8** Switch contact resistance left out
      - Serious
      - Extracted with "c" parasitics and plain transistors, footer_x8 showed
@@ -154,10 +168,10 @@ Findings of the design review
        down to two kit cells at tt and ss, and every landing times CI on two
        cores.
      - ``.ci/run`` runs the README's test command, ``make test``, which runs
-       every sign-off configuration present. ``signoff/fet.toml`` comes with
-       the FET matrix and ``signoff/kitref.toml`` with the characteriser,
-       under ``primitive:fet_matrix`` and ``check:kitref``. Each landing's
-       closing note gives the measured CI time.
+       every sign-off configuration present, ``signoff/fet.toml`` among
+       them. ``signoff/kitref.toml`` comes with the characteriser, under
+       ``check:kitref``. Each landing's closing note gives the measured CI
+       time.
    * - **R10** Footer finger beside a middle nwell
      - Minor
      - With the middle nwell kept, difftap.9 leaves at most 0.73 um of finger
@@ -254,8 +268,10 @@ R4 from the sides of a cell to its VPWR edge.
        It only moves the fault from one row to the other, because the two
        rows' patches meet at any site offset.
      - ``tests/test_abutment.py`` lays the row arrangements that a block can
-       hold, gated row pairs of gusset cells and a kit row across the VPWR
-       rail, through the kit's KLayout deck. The abutment check of signoff
-       lays kit cells in checkerboards that a block keeping this rule never
-       holds, so its hvtp.1 and hvtp.2 items stand in ``signoff/pending`` as
-       a 'tool:' row, ``gusset:abutment:rows_2.72um/hvtp.*``.
+       hold, gated row pairs of gusset low-Vt cells, an always-on row of kit
+       cells and clamp0_1 across the VPWR rail, and always-on rows of kit
+       cells and clamp0_1 alone, through the kit's KLayout deck. The
+       abutment check of signoff 1.6c laid kit cells in checkerboards that a
+       block keeping this rule never holds, and its hvtp.1 and hvtp.2 items
+       stood in ``signoff/pending`` as a 'tool:' row. Since clamp0_1 joined
+       the library, that check's array passes them, so the row is gone.

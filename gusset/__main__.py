@@ -6,6 +6,7 @@ from pathlib import Path
 
 import gdstk
 
+from . import matrix
 from . import rules as rule_table
 from .cells import CELLS
 from .views.lef import write_lef
@@ -30,13 +31,37 @@ def build(folder, names):
         print(f"built {name}: {cell.width / 1000:g} by {cell.height / 1000:g} um")
 
 
+def build_fets(folder, names):
+    """Write each FET test cell's GDS under folder."""
+    table = rule_table.load()
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        cell = matrix.build(name, rules=table)
+        library = gdstk.Library("gusset_fet", unit=1e-6, precision=1e-9)
+        library.add(cell.gds())
+        library.write_gds(folder / f"{name}.gds")
+        print(f"built {name}: {cell.device}, {cell.fingers} x W = {cell.width:g} um, L = {cell.length:g} um")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gusset", description="Generate the gusset cell library.")
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("build", help="write build/gds, build/lef and build/verilog")
     command.add_argument("cells", nargs="*", help="cells to build (default: all)")
     command.add_argument("--out", default="build", help="output folder")
+    command = commands.add_parser("fets", help="write the FET test cells to build/fet")
+    command.add_argument("cells", nargs="*", help="test cells to build (default: all)")
+    command.add_argument("--out", default="build/fet", help="output folder")
     arguments = parser.parse_args(argv)
+
+    # Build the FET test cells
+    if arguments.command == "fets":
+        names = arguments.cells or matrix.names()
+        unknown = [name for name in names if name not in matrix.names()]
+        if unknown:
+            parser.error(f"unknown test cells: {' '.join(unknown)}")
+        build_fets(Path(arguments.out), names)
+        return 0
 
     # Refuse unknown cells before writing anything
     names = arguments.cells or list(CELLS)

@@ -1,12 +1,12 @@
 """Row arrays for DRC"""
 
-import os
 import subprocess
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import gdstk
 
+from . import kit
 from . import rules as rule_table
 from .cells import CELLS
 
@@ -19,13 +19,7 @@ class RowError(RuntimeError):
 
 
 def pdk_file(relative):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RowError("PDK_ROOT is not set")
-    path = Path(root) / relative
-    if not path.exists():
-        raise RowError(f"{path} is missing")
-    return path
+    return kit.pdk_file(relative, RowError)
 
 
 def library_cells(names, kit_names):

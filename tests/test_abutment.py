@@ -5,7 +5,8 @@ import pytest
 from gusset import rows
 from gusset.cells import CELLS
 
-GUSSET = [name for name in CELLS]
+GUSSET = [name for name, entry in CELLS.items() if not entry.always_on]
+ALWAYS_ON = [name for name, entry in CELLS.items() if entry.always_on]
 KIT = ["sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__fill_1", "sky130_fd_sc_hd__tapvpwrvgnd_1"]
 HVTP = {"hvtp.1", "hvtp.2"}
 HEIGHT = 2.72
@@ -13,7 +14,7 @@ HEIGHT = 2.72
 
 @pytest.fixture(scope="module")
 def cells():
-    return rows.library_cells(GUSSET, KIT)
+    return rows.library_cells(GUSSET + ALWAYS_ON, KIT)
 
 
 def every_pair():
@@ -30,7 +31,7 @@ def every_pair():
 def check(cells, tmp_path, layout, wanted=HVTP):
     path = rows.write(rows.lay(layout, cells), cells, tmp_path / "rows.gds")
     found = rows.violations(path, tmp_path, wanted)
-    print(f"  {path.name}: {found or 'no marker'} of {sorted(wanted)}")
+    print(f"  {path.name}: {found or 'no marker'} of {sorted(wanted) if wanted else 'every rule'}")
     return found
 
 
@@ -47,16 +48,28 @@ def test_gated_row_pairs_are_clean(cells, tmp_path):
 
 
 def test_region_boundary_under_kit_row_is_clean(cells, tmp_path):
-    print("a gated row under a full row of kit cells across the VPWR rail")
+    print("a gated row under a full always-on row of kit cells and gusset always-on cells across the VPWR rail")
     pairs = every_pair()
     length = sum(rows.width_of(cells[name]) for name, _ in pairs)
     kit, laid = [], 0.0
     while laid < length + 2:
-        for name in KIT:
+        for name in KIT + ALWAYS_ON:
             kit.append((name, False))
             laid += rows.width_of(cells[name])
     layout = [(0.0, False, pairs), (HEIGHT, True, kit)]
     assert check(cells, tmp_path, layout) == {}
+
+
+def test_always_on_rows_are_clean(cells, tmp_path):
+    print("gusset always-on cells between kit cells, in both mirrors, with flipped always-on rows across both rails: no marker of any rule")
+    kit = [(name, False) for name in KIT]
+    row = []
+    for name in ALWAYS_ON:
+        for mirrored in (False, True):
+            row += kit + [(name, mirrored)]
+    row += kit
+    layout = [(0.0, False, row), (HEIGHT, True, row[2:] + row[:2]), (-HEIGHT, True, row[1:] + row[:1])]
+    assert check(cells, tmp_path, layout, wanted=None) == {}
 
 
 def test_kit_checkerboard_is_caught(cells, tmp_path):

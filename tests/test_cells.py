@@ -11,6 +11,8 @@ import pytest
 
 from gusset import rules as rule_table
 from gusset.cells import CELLS
+from gusset.cells.alwayson import AlwaysOnCell
+from gusset.cells.logic import Segment
 from gusset.cells.lowvt import LowVtCell
 from gusset.drawing import Box, nm
 from gusset.views.verilog import expression
@@ -24,6 +26,7 @@ PINS = {
     "gusset__inv_1": {"A": ("INPUT", "SIGNAL"), "Y": ("OUTPUT", "SIGNAL")},
     "gusset__nand2_1": {"A": ("INPUT", "SIGNAL"), "B": ("INPUT", "SIGNAL"), "Y": ("OUTPUT", "SIGNAL")},
     "gusset__tap_vgnd": {},
+    "gusset__clamp0_1": {"A": ("INPUT", "SIGNAL"), "SLEEP": ("INPUT", "SIGNAL"), "X": ("OUTPUT", "SIGNAL")},
 }
 SUPPLIES = {"VGND": "GROUND", "VPWR": "POWER", "VNB": "GROUND", "VPB": "POWER"}
 TAP_SUPPLIES = ["VGND", "VNB", "VPWR"]
@@ -347,3 +350,129 @@ def test_verilog_refuses_a_garbled_function(function):
     print(f"function {function!r} is refused")
     with pytest.raises(ValueError):
         expression(function)
+
+
+# Always-on cells
+
+ALWAYS_ON = ["gusset__clamp0_1"]
+METALS = {"li1", "mcon", "met1"}
+
+
+def clamp_probe(sites=9, n_width=0.65, p_width=1.00):
+    return AlwaysOnCell("probe", sites=sites, segments=[
+        Segment(1, 0.42, 0.42, n_align=["bottom", "center"], p_align=["top", "center"]),
+        Segment(3, n_width, p_width, n_align=["top", "top", "bottom", "top"], p_align=["top", "bottom", "top", "bottom"],
+                n_bare=(1,)),
+    ])
+
+
+@pytest.mark.parametrize("name", ALWAYS_ON)
+def test_hvtp_band(cells, name):
+    print(f"{name}: hvtp runs from the kit's band edge to the VPWR edge across the cell, and no lvtn is drawn")
+    cell = cells[name]
+    band = Box(0, rule("row.hvtp.bottom"), cell.width, cell.height)
+    boxes = cell.drawing.on("hvtp")
+    assert band in boxes
+    for box in boxes:
+        assert band.left <= box.left and band.bottom <= box.bottom and box.right <= band.right and box.top <= band.top, box
+    assert not cell.drawing.on("lvtn")
+
+
+@pytest.mark.parametrize("name", ALWAYS_ON)
+def test_gates_at_kit_length(cells, name):
+    print(f"{name}: every gate over diffusion is 0.15 um long")
+    cell = cells[name]
+    diffusions = cell.drawing.on("diff")
+    gates = [box for box in cell.drawing.on("poly") if any(box.overlaps(diffusion) for diffusion in diffusions)]
+    assert len({box.center_x for box in gates}) == 4
+    assert {box.width for box in gates} == {rule("poly.1a")}
+
+
+def metal_net(cell, start):
+    """The li1, mcon and met1 shapes joined to a start shape."""
+    shapes = [(layer, box) for layer, box in cell.drawing.shapes if layer in METALS]
+    return reach(shapes, [shapes.index(start)])
+
+
+def test_clamp_sb_joins_its_column_and_gate(cells):
+    print("gusset__clamp0_1: sb joins the SLEEP inverter's drains to the NAND's sb gate, and nothing else")
+    cell = cells["gusset__clamp0_1"]
+    pad = next(box for layer, box in cell.nets["sb"] if layer == "li1" and box.height < 400)
+    found = metal_net(cell, ("li1", pad))
+    assert {cell.stripe(2, "top"), cell.stripe(2, "bottom")} <= {box for layer, box in found if layer == "li1"}
+    assert ("li1", cell.vgnd_li) not in found and ("li1", cell.vpwr_li) not in found
+    for other in ("A", "SLEEP", "X", "n1"):
+        assert not found & set(cell.nets[other]), other
+
+
+def test_clamp_n1_joins_both_drains_and_the_output_gate(cells):
+    print("gusset__clamp0_1: n1 joins the NAND's nfet and pfet drains to the output inverter's gate")
+    cell = cells["gusset__clamp0_1"]
+    found = metal_net(cell, ("li1", cell.stripe(3, "bottom")))
+    boxes = {box for layer, box in found if layer == "li1"}
+    assert cell.stripe(5, "top") in boxes
+    assert any(box.left <= cell.columns[8] <= box.right and box.bottom <= cell.pad_y <= box.top for box in boxes)
+    for other in ("A", "SLEEP", "X", "sb"):
+        assert not found & set(cell.nets[other]), other
+
+
+@pytest.mark.parametrize("name", ALWAYS_ON)
+def test_input_pins_free_of_met1(cells, name):
+    print(f"{name}: no met1 lies over an input pin, so a router can drop an mcon on it")
+    cell = cells[name]
+    met1 = cell.drawing.on("met1")
+    for pin in cell.pins:
+        if pin.direction == "INPUT":
+            for _, box in pin.shapes:
+                assert not any(box.overlaps(wire) for wire in met1), pin.name
+
+
+def test_clamp_fits_nine_sites_not_eight():
+    print("the clamp's devices fit 9 sites with difftap.3 / 2 at each side; 8 sites are refused")
+    assert clamp_probe(sites=9).width == 9 * 460
+    with pytest.raises(ValueError, match="difftap.3"):
+        clamp_probe(sites=8)
+
+
+def test_always_on_pfet_under_the_rail():
+    print("a 1.15 um pfet stays under the VPWR rail's li1; 1.16 um is refused")
+    clamp_probe(p_width=1.15)
+    with pytest.raises(ValueError, match="VPWR rail"):
+        clamp_probe(p_width=1.16)
+
+
+def test_always_on_nfet_over_the_rail():
+    print("a 0.80 um nfet hangs clear of the VGND rail's li1; 0.81 um is refused")
+    clamp_probe(n_width=0.80)
+    with pytest.raises(ValueError, match="VGND rail"):
+        clamp_probe(n_width=0.81)
+
+
+def test_logic_cell_refuses_wrong_columns():
+    print("a pad or riser on a source or drain column, and a stripe of a gate column, are refused")
+    cell = clamp_probe()
+    with pytest.raises(ValueError, match="no gate column"):
+        cell.gate_pad(0, "A")
+    with pytest.raises(ValueError, match="no gate column"):
+        cell.riser("A", 2, 0, 500)
+    with pytest.raises(ValueError, match="no source or drain column"):
+        cell.stripe(1, "top")
+    with pytest.raises(ValueError, match="no source or drain column"):
+        cell.stripe(len(cell.columns), "top")
+
+
+def test_logic_cell_needs_a_segment():
+    print("a logic cell with no segment is refused")
+    with pytest.raises(ValueError, match="at least one segment"):
+        AlwaysOnCell("probe", sites=4, segments=[])
+
+
+def test_signal_li1_kept_off_the_rails():
+    print("signal li1 at li.3 from the VGND rail's li1 passes; 5 nm nearer is refused")
+    cell = clamp_probe()
+    low = cell.vgnd_li.top + rule("li.3")
+    cell.add("probe", "li1", Box(0, low, 170, low + 170))
+    cell.check_rails()
+    cell.add("probe", "li1", Box(0, low - 5, 170, low + 165))
+    with pytest.raises(ValueError, match="li.3"):
+        cell.check_rails()

@@ -5,6 +5,7 @@ import pytest
 from gusset import rules as rule_table
 from gusset.drawing import GRID, nm
 from gusset.primitives.fet import DesignRuleError, ModelError, SizeError, check_size, contacts_in, fet
+from rule_edits import with_values
 
 RULES = rule_table.load()
 
@@ -20,15 +21,6 @@ LAYERS = {
 
 def rule(name):
     return nm(RULES[name])
-
-
-def with_values(**values):
-    """The rule table with some values replaced; keys use _ for the dot."""
-    entries = {name: RULES.entry(name) for name in RULES.names()}
-    for key, value in values.items():
-        name = key.replace("_", ".")
-        entries[name] = {**entries[name], "value": value}
-    return rule_table.Rules(RULES.path, entries)
 
 
 def enclosure(outer, inner):

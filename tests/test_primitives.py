@@ -1,10 +1,10 @@
-"""Tap strip and via stack tests"""
+"""Tap strip, guard ring and via stack tests"""
 
 import pytest
 
 from gusset import rules as rule_table
-from gusset.drawing import nm
-from gusset.primitives.tap import tap_strip
+from gusset.drawing import Box, nm
+from gusset.primitives.tap import guard_ring, tap_strip
 from gusset.primitives.via import via_stack
 
 RULES = rule_table.load()
@@ -121,6 +121,114 @@ def test_tap_strip_least_area(kind, area_rule):
     assert shortest is not None
     assert shortest.width * shortest.height >= round(RULES[area_rule] * 1e6)
 
+
+# Guard rings
+
+def gap(first, second):
+    """The Euclidean spacing of two boxes that do not overlap, in nm."""
+    dx = max(first.left - second.right, second.left - first.right, 0)
+    dy = max(first.bottom - second.top, second.bottom - first.top, 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def inside(outer, inner):
+    return outer.left <= inner.left and outer.bottom <= inner.bottom and outer.right >= inner.right and outer.top >= inner.top
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+@pytest.mark.parametrize("inner", [Box(0, 0, 630, 630), Box(0, 0, 1000, 2340), Box(-1205, 300, 2800, 1185)])
+def test_guard_ring_licons(kind, inner):
+    print(f"{kind} guard ring around {inner.width} by {inner.height} nm: licons on every side at the licon pitch")
+    drawing, sides = guard_ring(kind, inner)
+    size, space = rule("licon.1"), rule("licon.2")
+    outer = inner.grown(size)
+    licons = drawing.on("licon")
+
+    # Check every licon is square, on the ring's tap and under its li1
+    assert all(box.width == box.height == size for box in licons)
+    assert all(any(inside(tap, box) for tap in drawing.on("tap")) for box in licons)
+    assert all(any(inside(li, box) for li in sides) for box in licons)
+    assert drawing.on("li1") == sides
+
+    # Check each side holds licons at the pitch
+    bottom = sorted(box.left for box in licons if box.top == inner.bottom)
+    top = sorted(box.left for box in licons if box.bottom == inner.top)
+    left = sorted(box.bottom for box in licons if box.right == inner.left)
+    right = sorted(box.bottom for box in licons if box.left == inner.right)
+    assert len(bottom) + len(top) + len(left) + len(right) == len(licons)
+    for run, length in ((bottom, inner.width), (top, inner.width), (left, inner.height), (right, inner.height)):
+        assert len(run) == (length - space) // (size + space) >= 1
+        assert all(later - earlier == size + space for earlier, later in zip(run, run[1:]))
+
+    # Check no two licons are closer than licon.2, at the corners above all
+    for index, first in enumerate(licons):
+        for second in licons[index + 1:]:
+            assert gap(first, second) >= space, (first, second)
+
+    # Check the ring lies just outside the inner box
+    assert drawing.bounds("tap") == outer
+    assert not any(tap.overlaps(inner) for tap in drawing.on("tap"))
+
+
+@pytest.mark.parametrize("kind, implant, rule_name", [("p", "psdm", "psd.5a"), ("n", "nsdm", "nsd.5a")])
+def test_guard_ring_implant(kind, implant, rule_name):
+    print(f"{kind} guard ring: {implant} encloses the tap by {rule_name} and leaves the inside open")
+    inner = Box(0, 0, 1500, 900)
+    drawing, _ = guard_ring(kind, inner)
+    enclosure = rule(rule_name)
+    assert drawing.on("nsdm" if implant == "psdm" else "psdm") == []
+    boxes = drawing.on(implant)
+    assert drawing.bounds(implant) == inner.grown(rule("licon.1") + enclosure)
+
+    # Check the implant covers every point of the tap grown by the enclosure
+    for tap in drawing.on("tap"):
+        grown = tap.grown(enclosure)
+        for x in range(grown.left, grown.right, 5):
+            for y in (grown.bottom, grown.top - 5):
+                assert any(box.left <= x < box.right and box.bottom <= y < box.top for box in boxes), (x, y)
+        for y in range(grown.bottom, grown.top, 5):
+            for x in (grown.left, grown.right - 5):
+                assert any(box.left <= x < box.right and box.bottom <= y < box.top for box in boxes), (x, y)
+
+    # Check the hole is the inner box less the enclosure
+    hole = inner.grown(-enclosure)
+    assert not any(box.overlaps(hole) for box in boxes)
+
+
+@pytest.mark.parametrize("kind", ["q", "N", "", None, "pn"])
+def test_guard_ring_kind(kind):
+    print(f"guard ring kind {kind!r} is refused")
+    with pytest.raises(ValueError, match="p or n"):
+        guard_ring(kind, Box(0, 0, 1000, 1000))
+
+
+@pytest.mark.parametrize("width, height", [(505, 1000), (1000, 505), (170, 170)])
+def test_guard_ring_too_small(width, height):
+    print(f"a guard ring around {width} by {height} nm holds no licon on a side and is refused")
+    with pytest.raises(ValueError, match="holds no licon"):
+        guard_ring("p", Box(0, 0, width, height))
+
+
+@pytest.mark.parametrize("kind, rule_name", [("p", "psd.2"), ("n", "nsd.2")])
+def test_guard_ring_implant_hole(kind, rule_name):
+    print(f"a {kind} guard ring around 625 nm holds a licon but its implant hole breaks {rule_name}; 630 nm is drawn")
+    with pytest.raises(ValueError, match=rule_name.replace(".", r"\.")):
+        guard_ring(kind, Box(0, 0, 625, 1000))
+    guard_ring(kind, Box(0, 0, 630, 1000))
+
+
+def test_guard_ring_at_the_least_size():
+    print("a guard ring around 510 nm holds a licon a side, so the implant hole is what refuses it")
+    assert rule("licon.1") + 2 * rule("licon.2") == 510
+    with pytest.raises(ValueError, match=r"^psd\.2:"):
+        guard_ring("p", Box(0, 0, 510, 510))
+
+
+@pytest.mark.parametrize("inner", [(0, 0, 1000, 1000), None, "0 0 1000 1000"])
+def test_guard_ring_inner_garbled(inner):
+    print(f"inner {inner!r} is no Box and is refused")
+    with pytest.raises(TypeError, match="Box"):
+        guard_ring("p", inner)
 
 # Via stacks
 

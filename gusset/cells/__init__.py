@@ -2,6 +2,7 @@
 
 import dataclasses
 
+from .clamps import clamp0_1
 from .inverters import inv_1
 from .nand import nand2_1
 from .taps import tap_vgnd
@@ -12,10 +13,12 @@ class Entry:
     make: object
     functions: dict  # output: Liberty-style function of the inputs
     inputs: tuple = ()
+    always_on: bool = False  # placed in always-on rows on true rails, never in a gated row
 
 
 CELLS = {
     "gusset__inv_1": Entry(inv_1, {"Y": "!A"}, ("A",)),
     "gusset__nand2_1": Entry(nand2_1, {"Y": "!(A & B)"}, ("A", "B")),
     "gusset__tap_vgnd": Entry(tap_vgnd, {}),
+    "gusset__clamp0_1": Entry(clamp0_1, {"X": "A & !SLEEP"}, ("A", "SLEEP"), always_on=True),
 }

@@ -2,7 +2,7 @@
 
 gusset is a generated standard-cell library for power-gated low-threshold logic on SKY130. It follows the multi-threshold style of the paper Dual-Vth 0.25 um CMOS Cells and Macros for 1 V Low-power LSIs (Sections 2.1 and 2.2). Low-Vt logic sits on a virtual ground that a higher-Vt switch connects to true ground, the logic cells carry no substrate contact, and a separate tap cell ties the substrate to true ground. Every cell is drawn by a Python generator built on gdstk, from a table of the kit's design rules. Nothing is drawn by hand and nothing is copied from the kit.
 
-The cells sit on the kit's unithd site and share rails with sky130_fd_sc_hd, so a block can take the kit's flip-flops and buffers in always-on rows and gusset's cells in the gated rows.
+The cells sit on the kit's unithd site and share rails with sky130_fd_sc_hd, so a block can take the kit's flip-flops and buffers in always-on rows and gusset's cells in the gated rows. An output clamp on the kit's thresholds holds each gated output low while its block sleeps.
 
 ## Set-up
 
@@ -10,7 +10,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, Python 3.11, KLayout, Magic, Netgen a
 
 | Command | What it does |
 |---|---|
-| `make` | Creates `.venv`, installs the package, and builds every cell into `build/gds`, `build/lef` and `build/verilog` |
+| `make` | Creates `.venv`, installs the package, builds every cell into `build/gds`, `build/lef` and `build/verilog`, and builds the FET test structures into `build/fet` |
 | `make test` | Runs the unit tests, runs `signoff run` on every configuration in `signoff/`, and prints the open items |
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every figure, cell, fault, study and view of the specification that is not met or built yet.
@@ -19,15 +19,16 @@ After you change a generator, `make views` copies the rebuilt LEF and Verilog in
 
 ## Cells
 
-All names carry the prefix `gusset__`. The low-Vt cells use nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35 um, which is the shortest length that the kit's models cover for pfet_01v8_lvt.
+All names carry the prefix `gusset__`. The low-Vt cells use nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35 um, which is the shortest length that the kit's models cover for pfet_01v8_lvt. The always-on cells use the kit's own devices, nfet_01v8 and pfet_01v8_hvt at L = 0.15 um, and are placed in always-on rows on true rails.
 
 | Cell | Function | Devices (W in um) | Sites | Area (um2) | Why this size |
 |---|---|---|---|---|---|
 | inv_1 | Y = !A | nfet 0.42, pfet 0.65 | 4 | 5.00 | The nfet is the narrowest the models cover, and the pfet is the tallest single finger that the lvtn keep-out allows |
 | nand2_1 | Y = !(A & B) | nfets 0.50 in series, pfets 0.65 in parallel | 5 | 6.26 | The series nfets are as wide as the channel's poly contacts allow, and the pfets match inv_1 |
 | tap_vgnd | substrate and nwell tie of a footer-gated row | p-tap, n-tap | 1 | 1.25 | One licon column of each tap fits a single site |
+| clamp0_1 | X = A & !SLEEP, always on | SLEEP inverter nfet 0.42, pfet 0.42; NAND nfets 0.65 in series, pfets 1.00 in parallel; output nfet 0.65, pfet 1.00 | 9 | 11.26 | The output stage matches the kit's X1 drive, and the NAND shares its diffusion and so its widths |
 
-The areas are the `area_um2` figures of `signoff run signoff/gusset.toml`. The kit's sky130_fd_sc_hd__inv_1 and nand2_1 are 3 sites each (3.75 um2).
+The areas are the `area_um2` figures of `signoff run signoff/gusset.toml`. The kit's sky130_fd_sc_hd__inv_1 and nand2_1 are 3 sites each (3.75 um2), and its sky130_fd_sc_hd__lpflow_inputiso0p_1, which has the clamp's function, is 6 sites (7.51 um2).
 
 ### Pins
 
@@ -36,6 +37,7 @@ The areas are the `area_um2` figures of `signoff run signoff/gusset.toml`. The k
 | inv_1 | A | Y | VPWR, VGND (met1 rails), VPB (nwell), VNB (substrate) |
 | nand2_1 | A, B | Y | VPWR, VGND, VPB, VNB |
 | tap_vgnd | | | VPWR, VGND (met1 rails), VNB (met2, the full cell height) |
+| clamp0_1 | A, SLEEP | X | VPWR, VGND, VPB, VNB |
 
 Signal pins are on li1. VPWR and VGND are the rails of the row, which in a footer-gated row are the true supply and the virtual ground. tap_vgnd joins the substrate to its VNB pin and never to the VGND rail. Its VNB pin runs on met2 through the whole cell, so a column of taps forms one strap, which the block ties to true ground.
 
@@ -45,6 +47,22 @@ Every low-Vt cell keeps its lvtn 0.38 um inside its sides and its VPWR edge (lvt
 
 The kit draws hvtp along the whole VPWR edge of each cell, and a low-Vt cell can't. Keep kit cells, kit fill cells included, out of gated row pairs. Where a gated region meets an always-on region, the boundary falls on a VPWR rail whose always-on row is filled from end to end with cells that carry hvtp. If a kit cell and a gusset low-Vt cell sit diagonally across a VPWR rail from another such pair, the two kit cells' hvtp meet at a corner and break hvtp.1. `tests/test_abutment.py` lays the arrangements that a block can hold through the kit's KLayout deck.
 
+An always-on cell draws hvtp from 1.25 um up to its VPWR edge and out to both sides, as the kit's cells do, so it abuts them in an always-on row with no break in hvtp. Its gates are 0.15 um long, so each poly contact sits on a poly pad that encloses it by licon.8. Where a cell's diffusion graph has no single path, as in clamp0_1, each row is cut into segments of separate diffusion at the same places in both rows, difftap.3 apart.
+
+## Output clamp
+
+clamp0_1 drives X = A & !SLEEP. Place one in an always-on row on every gated output that reaches an always-on cell or a block output, and assert SLEEP before the gated region's switch opens. Its first stage is a NAND of A and the inverted SLEEP, with the series nfet on sb next to the NAND's output. In sleep that nfet is off and stands off the whole supply, so an A that floats at any level draws no crossbar current, and X is held low.
+
+The clamp bench, `benches/clamp.sp`, asserts SLEEP and reads the supply current with A at half supply from an operating point, and the output level with A at ground, half and full supply. The table gives the figures of `signoff run signoff/gusset.toml` on the extracted layout.
+
+| Corner | Sleep current with A at half supply (pA) | Highest output in sleep (% of supply) |
+|---|---|---|
+| tt_025C_1v80 | 3.9 | 1.2e-7 |
+| ss_100C_1v60 | 9.3 | 3.9e-7 |
+| ff_n40C_1v95 | 9.6 | 2.3e-7 |
+
+The limits are 10 nA and 10%. At tt and ff the off pfet_01v8_hvt devices of the SLEEP inverter and the output stage carry nearly all of the sleep current. At ss_100C_1v60 the reverse-biased drains of n1, sb and X leak as much again as the channels. `tests/test_clamp.py` holds the ss figure to one-device runs of the three off devices, each given its drain's area and perimeter as drawn.
+
 ## How the generator is built
 
 | Part | Purpose |
@@ -53,13 +71,24 @@ The kit draws hvtp along the whole VPWR edge of each cell, and a low-Vt cell can
 | `rules/model_bins.toml` | The model bins of each FET, written by `tools/model_bins.py` from the kit's models |
 | `gusset/rules.py` | Reads both tables and refuses a missing file, rule or value |
 | `gusset/primitives/fet.py` | A fingered FET of any of the five devices, which refuses a size that breaks a width rule or lies outside the model bins |
-| `gusset/primitives/tap.py`, `via.py` | Tap strips and a via stack from li1 to met3 |
+| `gusset/primitives/tap.py`, `via.py` | Tap strips, a guard ring around any rectangle, and a via stack from li1 to met3 |
 | `gusset/route.py` | The channel router: left-edge track assignment with vertical constraints, and met1 hops where two nets cross |
-| `gusset/cell.py`, `gusset/cells/` | The row frame and one module per cell family |
+| `gusset/cell.py`, `gusset/cells/` | The row frame, the logic cell frame (`logic.py`) with its low-Vt and always-on forms, and one module per cell family |
 | `gusset/views/` | LEF and Verilog writers |
+| `gusset/matrix.py` | The FET test structures that `python -m gusset fets` writes to `build/fet` |
+| `gusset/spice.py`, `gusset/kit.py` | Run the project's own ngspice decks on the kit's models, read their figures and sign-off's `spec/values.csv`, and find the kit's files |
 | `cells/*.cdl` | Schematics, written from the circuit and never from the layout |
-| `signoff/gusset.toml` | The sign-off configuration, which includes the locked specification `signoff/gusset.limits.toml` |
+| `benches/` | The testbenches that sign-off runs on extracted netlists |
+| `signoff/gusset.toml` | The library's sign-off configuration, which includes the locked specification `signoff/gusset.limits.toml` |
+| `signoff/fet.toml` | The sign-off configuration of the FET test structures, with their schematics in `tests/cases/fet` |
+| `tests/faults/` | Deliberate test bugs, each a patch that sign-off plants in a copy of the project and must catch |
 
 `python -m gusset build` writes the layout, LEF and Verilog of every cell. Each simulation that sign-off runs sets gmin and abstol to 1e-15, because ngspice's default gmin adds more current to a reverse-biased junction than the sleep currents that the library is judged on.
+
+## FET test structures
+
+The fingered FET under every cell is signed off on its own in `signoff/fet.toml`. It lists one test cell for each of nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt with 1, 2, 4 and 8 fingers, each finger 0.42 um wide at the least length that the kit's models cover for the device. Each cell taps its body, straps its sources and drains on met1, and labels D, G, S and B. Two more cells carry a 1-finger nfet_01v8 whose drain reaches its pin only through the via stack to met3, and a 4-finger nfet_01v8 whose body is a p guard ring.
+
+The bench `benches/fet_matrix.sp` holds the saturated drain current of N fingers to N times that of one finger, between 0.9 and 1.1. In `signoff run signoff/fet.toml` the ratio ran from 0.937 (pfet_01v8, 8 fingers, ff_n40C_1v95) to 0.998, falling with the finger count through the shared diffusion and contact resistance. The fault `tests/faults/missing_source_contact.patch` leaves out the licons of one inner source, and both the LVS of the 4-finger nfet_01v8 cell and the finger scaling must catch it.
 
 The design review of the plan, its findings and what covers each are in `doc/design_review.rst`.
