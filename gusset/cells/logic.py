@@ -227,12 +227,7 @@ class LogicCell(RowCell):
 
     def bridge(self, net, left, right):
         """Carry a trunk over a crossing on met1, landing on li1 at both ends."""
-        contact = self.rule("ct.1")
-        ends = [centered(self.columns[column], self.pad_y, contact, contact) for column in (left, right)]
-        for end in ends:
-            self.drawing.add("mcon", end)
-        cover, along = self.rule("m1.4"), self.rule("m1.5")
-        self.add(net, "met1", Box(ends[0].left - along, ends[0].bottom - cover, ends[1].right + along, ends[1].top + cover))
+        return self.wire(net, left, right, self.pad_y)
 
     # Met1 wiring
 
