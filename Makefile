@@ -23,12 +23,14 @@ library: $(BIN)/python
 views: library
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
+	cp build/cells/*.cdl cells/
 
-# Run the unit tests, then sign off every configuration, and list what is still open
+# Sign off every configuration, then run the unit tests, which read some figures of those runs, and list what
+# is still open
 test: library
-	$(BIN)/python -m pytest
 	status=0; \
 	for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	echo "== unit tests"; $(BIN)/python -m pytest || status=1; \
 	echo "== open items (signoff/pending)"; grep -v '^#' signoff/pending | grep .; \
 	exit $$status
 

@@ -36,11 +36,15 @@ Findings of the design review
        as a stretch limit, kit_ratio, taken as the mean of both input states.
        The footer is drawn at L = 0.18 um, trading 16% more on-resistance for
        a sevenfold drop in its off current at ss.
-     - ``signoff/gusset.limits.toml`` locks the rows
-       ``footer_x8_sleep_leak`` (binding, gating_ratio at most 0.01) and
-       ``footer_x8_kit_leak`` (stretch). They stay open until the gated_x8
-       testbench is built, under ``gusset:spec:footer_x8_*`` in
-       ``signoff/pending``.
+     - ``benches/gated_x8.sp`` reads the slice's sleep current from
+       operating points with SLEEP_B low, as the mean of both input states,
+       beside the kit's sky130_fd_sc_hd__inv_1 on true rails in the same
+       deck, scaled to the slice's 224 cells. In
+       ``signoff run signoff/gusset.toml`` gating_ratio was 3.4e-5 at tt,
+       1.1e-3 at ss and 8.3e-6 at ff, within its limit of 0.01. kit_ratio was
+       0.052, 1.15 and 0.0017, so the stretch limit misses at ss only, where
+       the virtual ground floats to 1.38 V. The fault
+       ``tap_vnb_on_virtual_rail_sleep`` must fail footer_x8_sleep_leak.
    * - **R2** Sleep figures swamped by gmin
      - Serious
      - ngspice's default gmin adds about 1.8 pA to every reverse-biased
@@ -65,8 +69,14 @@ Findings of the design review
        extracted figure, because the drains of n1, sb and X leak into their
        wells as much again, so that case stands as a strict xfail. Given
        their drains' drawn area and perimeter, the one-device runs agree
-       with the extracted figure to within 1%. The footer slice's sleep
-       check must count the gated diffusions' junctions in the same way.
+       with the extracted figure to within 1%. ``tests/test_gated.py`` holds
+       the footer slice's sleep current to the footer's width times the off
+       current per um of one finger, simulated at the same corner. At tt the
+       two agree to a ratio of 1.057 (0.00993 against 0.00939 nA). At ss the
+       channel alone gives 0.385 against 0.836 nA, a ratio of 0.461, because
+       the gated low-Vt n+ junctions leak into the substrate as much again,
+       so that case stands as a strict xfail until the sizing study adds the
+       junctions.
    * - **R3** Sizing limits without a fixed workload
      - Serious
      - With only a lower limit on peak_ratio, one footer_x8 under 32 inv_1
@@ -78,11 +88,15 @@ Findings of the design review
        10 ns. The rated count is the largest number of chains that keeps
        bounce under 50 mV at every corner, and ff_n40C_1v95 binds. A fault
        that halves footer_x8's fingers must fail the bounce limit.
-     - ``signoff/gusset.limits.toml`` locks the rows
-       ``footer_x8_peak_ratio`` (10 to 12 at ss) and
-       ``footer_x8_rated_cells``. The workload and the half-finger fault are
-       open under ``gusset:spec:footer_x8_*`` and
-       ``fault:footer_half_fingers``.
+     - ``benches/gated_x8.sp`` runs the specification's workload on the
+       extracted slice of 14 chains, tries a 15th chain on the same rail, and
+       takes chains away where the block itself passes 50 mV. In
+       ``signoff run signoff/gusset.toml`` the bounce was 39.97, 30.26 and
+       49.06 mV at tt, ss and ff, and 53.05 mV at ff with a 15th chain, so
+       the rated block is 224 inv_1 and ff_n40C_1v95 binds. The fault
+       ``footer_half_fingers`` must fail footer_x8_bounce. peak_ratio read
+       6.71 at ss (10.59 at tt, 15.23 at ff), short of 10, and stays open as
+       ``gusset:spec:footer_x8_peak_ratio`` (finding F1 below).
    * - **R4** lvtn against the kit's hvtp
      - Serious
      - The kit draws hvtp over its pfets up to each cell's sides and VPWR
@@ -122,10 +136,14 @@ Findings of the design review
        extracts it flat, so the real rail, strap and contact resistance reach
        the testbench too. The tap fault is an added tie, and LVS of the slice
        and the footer_x8_sleep_leak row must both catch it.
-     - The open item ``fault:tap_vnb_on_virtual_rail`` will cover the
-       fault, and the slice comes with footer_x8. tap_vgnd's p-tap reaches
-       only its VNB pin on met2, and ``tests/test_cells.py`` walks the tap's
-       connectivity and checks that it never reaches the VGND rail.
+     - ``gusset/slices.py`` builds gusset__slice_footer_x8, and
+       ``signoff/gusset.toml`` lists it as a block with ``parasitics = "rc"``
+       and a schematic written from the circuit. The faults
+       ``tap_vnb_on_virtual_rail`` (LVS of the slice) and
+       ``tap_vnb_on_virtual_rail_sleep`` (footer_x8_sleep_leak) plant the
+       tie. tap_vgnd's p-tap reaches only its VNB pin on met2, and
+       ``tests/test_cells.py`` walks the tap's connectivity and checks that
+       it never reaches the VGND rail.
    * - **R7** Widths outside the model bins
      - Minor
      - Under the standard-cell marker, an nfet_01v8 between 0.36 and
@@ -157,8 +175,21 @@ Findings of the design review
        stripe of a switch gets a met1 strap, with an mcon above every licon
        column, and both the hand calculation and the hand-built testbench
        count the contact resistance.
-     - The open item ``library:footer_x8`` will cover it, and the switch's
-       met1 strapping comes with the cell.
+     - ``signoff/gusset.toml`` extracts footer_x8 and its slice with
+       ``parasitics = "rc"``, so the bench sees the licons, straps and rails
+       at each corner's resistance. ``gusset/cells/switches.py`` straps
+       every stripe on met1 with mcons along its length, and
+       ``tests/test_switches.py`` checks that each strap half carries mcons
+       and that only the source straps carry vias. ``tests/test_gated.py``
+       holds the bounce at ss to the peak ground current times the hand
+       resistance of the channel, contacts, straps and rail, which
+       ``gusset/handcalc.py`` works out from the drawing, one-device runs and
+       the sheet and contact resistances in ``rules/sky130.toml``. The hand
+       figure is 0.5617 mA times 49.97 ohm, 28.07 mV, against 30.26 mV
+       extracted, a ratio of 0.928. The channel is 37.3 ohm of that, the
+       licons 6.7 ohm and the rail 4.6 ohm. Sign-off extracts every corner
+       with the kit's nominal wire and contact resistance, which
+       ``tests/test_gated.py`` checks.
    * - **R9** CI budget short of two configurations
      - Minor
      - Only ``signoff/gusset.toml`` was in the CI budget, so neither the FET
@@ -179,7 +210,11 @@ Findings of the design review
      - The footer has no middle nwell, which lets each finger run about
        4 um long beneath the middle rail. Every nwell segment between footer
        columns then needs a tap of its own within 15 um.
-     - The open item ``library:footer_x8`` will cover it.
+     - footer_x8 draws no nwell, and its fingers run 4.59 um under the
+       middle rail. ``tests/test_switches.py`` checks that the cell holds no
+       nwell and the finger width. The slice puts a tap_vgnd at both ends of
+       each quarter and after every 6 inv_1, and ``tests/test_abutment.py``
+       lays footer row pairs with their taps through the kit's KLayout deck.
 
 Second design review of the plan
 --------------------------------
@@ -224,8 +259,12 @@ the part and its tests.
        off, for footers and headers alike. The testbench fails if the
        virtual rail is not at its settled sleep level when the control
        switches.
-     - ``gusset:spec:footer_x8_*``, ``gusset:spec:footer_x16_*``,
-       ``gusset:spec:header_x8_*``
+     - ``benches/gated_x8.sp`` starts its wake run from the operating point
+       with the switch off, where the virtual ground sits at 1.61, 1.38 and
+       1.73 V at tt, ss and ff. It reports the whole run as the wake time
+       unless the rail ends below a tenth of the supply. The footer_x16 and
+       header_x8 benches stay open under ``gusset:spec:footer_x16_*`` and
+       ``gusset:spec:header_x8_*``.
    * - Tap columns without a true-ground strap
      - The footers' p-taps join VNB to VSS through the substrate, so LVS
        can't see a tap column between footer columns that has no strap to
@@ -275,3 +314,56 @@ R4 from the sides of a cell to its VPWR edge.
        block keeping this rule never holds, and its hvtp.1 and hvtp.2 items
        stood in ``signoff/pending`` as a 'tool:' row. Since clamp0_1 joined
        the library, that check's array passes them, so the row is gone.
+
+Findings from the footer
+------------------------
+
+Building footer_x8, its slice and the gated_x8 testbench brought three more
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 28 26 24
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - **F1** Peak ratio of the rated block at ss
+     - Serious
+     - The plan expects chains of 16 inv_1 to peak at 10 to 12 times their
+       average ground current at ss. On the extracted slice the ratio is
+       6.71 at ss, 10.59 at tt and 15.23 at ff. The peak falls 0.3 to 0.8 ns
+       after each clock edge, as the second and later stages switch, and the
+       extracted chains spread their current further than the plan's
+       schematic model did.
+     - None yet. The workload is the specification's and the clock edge is
+       100 ps, and neither is tuned to the limit. The sizing study must
+       rate the footer by its peak current as well, which does not rest on
+       this ratio.
+     - ``gusset:spec:footer_x8_peak_ratio`` in ``signoff/pending`` holds the
+       measured figures.
+   * - **F2** A tap's nwell beside a switch
+     - Serious
+     - tap_vgnd drew its nwell only 0.035 um past its sides. Beside a switch,
+       which has no nwell, that nwell was 0.53 um wide and broke nwell.1 in
+       signoff's DRC of footer_x8 between taps.
+     - tap_vgnd widens its nwell past both sides to nwell.1, as the kit's
+       tap cell does. The footer's diffusion keeps difftap.9 from an nwell
+       that reaches 0.19 um into its sides.
+     - The drc check of ``signoff run signoff/gusset.toml``, and the footer
+       row pairs of ``tests/test_abutment.py``.
+   * - **F3** Taps in the double-height abutment array
+     - Minor
+     - signoff's abutment array for the gusset_switch site sets row cells
+       between two footer columns, or between a footer and the array's end,
+       with no tap in that nwell segment, and Magic reports nwell.4 and LU.3.
+       A block puts a tap_vgnd in every segment, so the array is not a
+       placement that a block holds.
+     - None in the design. The row stands as a 'tool:' row.
+     - ``gusset:abutment:rows_5.44um/nwell.4`` in ``signoff/pending``, and
+       ``tests/test_abutment.py``, which lays footer row pairs with their
+       taps, a footer beside a footer and footers stacked across a rail
+       through the kit's KLayout deck.
+

@@ -6,10 +6,12 @@ from pathlib import Path
 
 import gdstk
 
-from . import matrix
+from . import matrix, slices
 from . import rules as rule_table
 from .cells import CELLS
-from .views.lef import write_lef
+from .cells.switches import SwitchCell
+from .drawing import nm
+from .views.lef import write_lef, write_site
 from .views.verilog import write_verilog
 
 
@@ -18,6 +20,11 @@ def build(folder, names):
     table = rule_table.load()
     for kind in ("gds", "lef", "verilog"):
         (folder / kind).mkdir(parents=True, exist_ok=True)
+
+    # Declare the switch site, two unithd rows high, with the switches
+    if any(CELLS[name].switch for name in names):
+        width, height = nm(table["site.unithd.width"]), 2 * nm(table["site.unithd.height"])
+        (folder / "lef" / f"{SwitchCell.site}.lef").write_text(write_site(SwitchCell.site, width, height))
     for name in names:
         entry = CELLS[name]
         cell = entry.make(rules=table)
@@ -26,9 +33,22 @@ def build(folder, names):
         library.write_gds(folder / "gds" / f"{name}.gds")
         (folder / "lef" / f"{name}.lef").write_text(write_lef(cell.abstract(), cell.antenna))
         supplies = [pin.name for pin in sorted(cell.pins, key=lambda pin: pin.name) if pin.use in ("POWER", "GROUND")]
-        text = write_verilog(name, list(entry.functions), list(entry.inputs), supplies, entry.functions)
+        text = write_verilog(name, list(entry.functions), list(entry.inputs), supplies, entry.functions, entry.power_model)
         (folder / "verilog" / f"{name}.v").write_text(text)
         print(f"built {name}: {cell.width / 1000:g} by {cell.height / 1000:g} um")
+
+
+def build_slices(folder, switches):
+    """Write each rated slice's GDS, LEF and schematic under folder."""
+    table = rule_table.load()
+    (folder / "cells").mkdir(parents=True, exist_ok=True)
+    for switch in switches:
+        made = slices.build_slice(switch, rules=table)
+        slices.gds(made, rules=table).write_gds(folder / "gds" / f"{made.name}.gds")
+        (folder / "lef" / f"{made.name}.lef").write_text(slices.lef(made))
+        (folder / "cells" / f"{made.name}.cdl").write_text(slices.schematic(made))
+        (folder / "verilog" / f"{made.name}.v").write_text(slices.verilog(made))
+        print(f"built {made.name}: {made.chains} chains, {made.width / 1000:g} by {made.height / 1000:g} um")
 
 
 def build_fets(folder, names):
@@ -69,6 +89,7 @@ def main(argv=None):
     if unknown:
         parser.error(f"unknown cells: {' '.join(unknown)}")
     build(Path(arguments.out), names)
+    build_slices(Path(arguments.out), [name for name in slices.RATED_CHAINS if name in names])
     return 0
 
 

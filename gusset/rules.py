@@ -18,6 +18,14 @@ DEFAULT_BINS = RULES_DIR / "model_bins.toml"
 DECKS = ("klayout", "magic", "lef", "gds", "none")
 KEYS = {"value", "about", "deck", "find", "combined", "reason", "file", "take"}
 
+# Resistance keys and variants
+RESISTANCE_KEYS = {"nominal", "high", "low", "about", "deck", "find"}
+VARIANTS = ("nominal", "high", "low")
+
+# Variants of Magic's extract style ngspice, by the resistance variant of the table that each one takes
+MAGIC_VARIANTS = {"": "nominal", "orig": "nominal", "si": "nominal",
+                  "hrhc": "high", "hrlc": "high", "lrhc": "low", "lrlc": "low"}
+
 # Bin edges are rounded to the nm, so allow 1 nm either side of them.
 BIN_TOLERANCE = 0.001
 
@@ -48,11 +56,13 @@ def combined_terms(text: str) -> list[tuple[int, str]]:
 
 
 class Rules:
-    """A loaded rule table. Look a value up with rules["m1.1"]."""
+    """A loaded rule table. Look a value up with rules["m1.1"], a resistance with rules.resistance("met1")."""
 
-    def __init__(self, path: Path, entries: dict[str, Mapping[str, Any]]):
+    def __init__(self, path: Path, entries: dict[str, Mapping[str, Any]],
+                 resistances: dict[str, Mapping[str, Any]] | None = None):
         self.path = path
         self._entries = entries
+        self._resistances = resistances or {}
 
     def __getitem__(self, name: str) -> float:
         return float(self.entry(name)["value"])
@@ -75,6 +85,22 @@ class Rules:
 
     def names(self) -> list[str]:
         return sorted(self._entries)
+
+    def resistance(self, name: str, variant: str = "nominal") -> float:
+        """Ohms per square of a layer or per cut of a contact, in one of VARIANTS."""
+        if variant not in VARIANTS:
+            raise RuleError(f"resistance variant {variant!r} is not one of {', '.join(VARIANTS)}")
+        return float(self.resistance_entry(name)[variant])
+
+    def resistance_entry(self, name: str) -> Mapping[str, Any]:
+        """The whole table of one resistance, read-only."""
+        try:
+            return self._resistances[name]
+        except KeyError:
+            raise RuleError(f"resistance {name!r} is not in the rule table {self.path}") from None
+
+    def resistance_names(self) -> list[str]:
+        return sorted(self._resistances)
 
     def __repr__(self) -> str:
         return f"<Rules {self.path} ({len(self)} rules)>"
@@ -140,6 +166,34 @@ def _fault_of_rule(name: str, table: Any) -> str | None:
     return None
 
 
+def _fault_of_resistance(table: Any) -> str | None:
+    """Why the table of one resistance is unusable, or None when it is sound."""
+    if not isinstance(table, dict):
+        return "is not a table"
+    unknown = sorted(set(table) - RESISTANCE_KEYS)
+    if unknown:
+        return f"has unknown keys {unknown}"
+
+    # Values of each variant
+    for variant in VARIANTS:
+        if variant not in table:
+            return f"has no {variant} value"
+        value = table[variant]
+        if not _is_number(value) or not math.isfinite(value) or value <= 0:
+            return f"has {variant} = {value!r}, which is not a positive number of ohms"
+    if not table["low"] <= table["nominal"] <= table["high"]:
+        return f"has low {table['low']}, nominal {table['nominal']} and high {table['high']} out of order"
+
+    # Description and source deck
+    if not isinstance(table.get("about"), str) or not table["about"].strip():
+        return "has no about text"
+    if table.get("deck") != "magic":
+        return f"has deck {table.get('deck')!r}: only Magic's extract section states resistances"
+    if not isinstance(table.get("find"), str) or not table["find"].strip():
+        return "has no find text"
+    return None
+
+
 @functools.lru_cache(maxsize=None)
 def _load(path: Path) -> Rules:
     document = _read_toml(path, "rule table")
@@ -161,7 +215,18 @@ def _load(path: Path) -> Rules:
             if term not in entries:
                 raise RuleError(f"rule {name!r} in {path} has combined = {entry['combined']!r}, "
                                 f"but {term!r} is not in the table")
-    return Rules(path, entries)
+
+    # Check each resistance
+    resistance_tables = document.get("resistance", {})
+    if not isinstance(resistance_tables, dict):
+        raise RuleError(f"rule table {path} has a resistance entry that is not a set of [resistance.\"NAME\"] tables")
+    resistances: dict[str, Mapping[str, Any]] = {}
+    for name, table in resistance_tables.items():
+        fault = _fault_of_resistance(table)
+        if fault:
+            raise RuleError(f"resistance {name!r} in {path} {fault}")
+        resistances[name] = MappingProxyType(dict(table))
+    return Rules(path, entries, resistances)
 
 
 def load(path: str | Path | None = None) -> Rules:

@@ -1,12 +1,15 @@
 """Rows that a block can hold, through the kit's KLayout deck"""
 
+import gdstk
 import pytest
 
 from gusset import rows
 from gusset.cells import CELLS
+from gusset.rows import Gap
 
-GUSSET = [name for name, entry in CELLS.items() if not entry.always_on]
+GUSSET = [name for name, entry in CELLS.items() if not entry.always_on and not entry.switch]
 ALWAYS_ON = [name for name, entry in CELLS.items() if entry.always_on]
+SWITCHES = [name for name, entry in CELLS.items() if entry.switch]
 KIT = ["sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__fill_1", "sky130_fd_sc_hd__tapvpwrvgnd_1"]
 HVTP = {"hvtp.1", "hvtp.2"}
 HEIGHT = 2.72
@@ -14,7 +17,7 @@ HEIGHT = 2.72
 
 @pytest.fixture(scope="module")
 def cells():
-    return rows.library_cells(GUSSET + ALWAYS_ON, KIT)
+    return rows.library_cells(GUSSET + ALWAYS_ON + SWITCHES, KIT)
 
 
 def every_pair():
@@ -28,8 +31,23 @@ def every_pair():
     return entries
 
 
-def check(cells, tmp_path, layout, wanted=HVTP):
-    path = rows.write(rows.lay(layout, cells), cells, tmp_path / "rows.gds")
+def row_length(cells, entries):
+    return sum(entry.width if isinstance(entry, Gap) else rows.width_of(cells[entry[0]]) for entry in entries)
+
+
+def filled(cells, least):
+    """Gated cell pairs, repeated until the row is at least `least` um long."""
+    entries = []
+    while row_length(cells, entries) < least:
+        entries += every_pair()
+    return entries
+
+
+def check(cells, tmp_path, layout, wanted=HVTP, extra=()):
+    top = rows.lay(layout, cells)
+    for shape in extra:
+        top.add(shape)
+    path = rows.write(top, cells, tmp_path / "rows.gds")
     found = rows.violations(path, tmp_path, wanted)
     print(f"  {path.name}: {found or 'no marker'} of {sorted(wanted) if wanted else 'every rule'}")
     return found
@@ -45,6 +63,54 @@ def test_gated_row_pairs_are_clean(cells, tmp_path):
         (-HEIGHT, True, [tap, tap] + pairs[3:] + pairs[:3]),
     ]
     assert check(cells, tmp_path, layout) == {}
+
+
+@pytest.mark.parametrize("switch", SWITCHES)
+def test_switch_in_a_gated_row_pair_is_clean(cells, tmp_path, switch):
+    print(f"{switch} between tap_vgnd columns in a gated row pair, gated cells in both rows and across both outer rails: no marker of any rule")
+    pairs = every_pair()
+    tap, wide = ("gusset__tap_vgnd", False), rows.width_of(cells[switch])
+    lower = pairs + [tap, (switch, False), tap] + pairs
+    upper = pairs[1:] + pairs[:1] + [tap, Gap(wide), tap] + pairs[3:] + pairs[:3]
+    assert row_length(cells, lower) == pytest.approx(row_length(cells, upper))
+    outer = filled(cells, row_length(cells, lower) + 1)
+    layout = [
+        (-HEIGHT, True, outer),
+        (0.0, False, lower),
+        (HEIGHT, True, upper),
+        (2 * HEIGHT, False, outer[2:] + outer[:2]),
+    ]
+    assert check(cells, tmp_path, layout, wanted=None) == {}
+
+
+@pytest.mark.parametrize("switch", SWITCHES)
+def test_switches_side_by_side_and_stacked_are_clean(cells, tmp_path, switch):
+    print(f"{switch} beside itself in every mirror pairing, stacked on itself flipped and not, with gated rows above and below: no marker of any rule")
+    tap, wide, narrow = ("gusset__tap_vgnd", False), rows.width_of(cells[switch]), rows.width_of(cells["gusset__tap_vgnd"])
+    plain, mirrored = (switch, False), (switch, True)
+    lower = [tap, plain, plain, mirrored, plain, tap]
+    outer = filled(cells, row_length(cells, lower) + 1)
+
+    # Lay the flipped switches as a second row on the same edge. A row flips all its cells, and the taps there
+    # must stay unflipped to share the VGND rail with the switches below.
+    layout = [
+        (-HEIGHT, True, outer),
+        (0.0, False, lower),
+        (HEIGHT, True, [tap, Gap(4 * wide), tap]),
+        (2 * HEIGHT, False, [tap, plain, Gap(wide), mirrored, Gap(wide), tap]),
+        (2 * HEIGHT, True, [Gap(narrow + wide), plain, Gap(wide), plain]),
+        (3 * HEIGHT, True, [tap, Gap(4 * wide), tap]),
+        (4 * HEIGHT, False, outer[1:] + outer[:1]),
+    ]
+    assert check(cells, tmp_path, layout, wanted=None) == {}
+
+
+def test_every_rule_run_reports_a_planted_fault(cells, tmp_path):
+    print("a met1 square of 0.10 um planted beside a switch row: the every-rule run reports m1.1")
+    tap, switch = ("gusset__tap_vgnd", False), (SWITCHES[0], False)
+    layout = [(0.0, False, [tap, switch, tap]), (HEIGHT, True, [tap, Gap(rows.width_of(cells[switch[0]])), tap])]
+    square = gdstk.rectangle((-2.0, 1.0), (-1.9, 1.1), layer=68, datatype=20)
+    assert "m1.1" in check(cells, tmp_path, layout, wanted=None, extra=[square])
 
 
 def test_region_boundary_under_kit_row_is_clean(cells, tmp_path):
@@ -123,3 +189,83 @@ def test_report_counts_by_rule(tmp_path):
                       "<item><category>'m1.2'</category></item></items></report-database>")
     assert rows.count(report) == {"hvtp.1": 2, "m1.2": 1}
     assert rows.count(report, {"m1.2"}) == {"m1.2": 1}
+
+
+# Laying rows
+
+@pytest.fixture(scope="module")
+def own():
+    return rows.library_cells(GUSSET + SWITCHES, [])
+
+
+def origins(top):
+    return [(reference.cell.name, tuple(round(value, 3) for value in reference.origin), reference.x_reflection,
+             round(reference.rotation, 3)) for reference in top.references]
+
+
+def test_gap_leaves_room(own):
+    print("a 1.38 um gap between two taps moves the second tap along by that much")
+    top = rows.lay([(0.0, False, [("gusset__tap_vgnd", False), Gap(1.38), ("gusset__tap_vgnd", False)])], own)
+    assert [origin for _, origin, _, _ in origins(top)] == [(0.0, 0.0), (1.84, 0.0)]
+
+
+def test_tall_cell_spans_a_row_pair(own):
+    print("a switch flips about its own middle and mirrors about its own width, and the row above leaves a gap for it")
+    switch = SWITCHES[0]
+    wide, tall = rows.width_of(own[switch]), rows.height_of(own[switch])
+    assert tall == 2 * HEIGHT
+    top = rows.lay([(0.0, False, [(switch, False), (switch, True)]), (HEIGHT, True, [Gap(2 * wide)]),
+                    (2 * HEIGHT, True, [(switch, False)])], own)
+    half_turn = round(3.141592653589793, 3)
+    assert origins(top) == [(switch, (0.0, 0.0), False, 0.0), (switch, (round(2 * wide, 3), 0.0), True, half_turn),
+                            (switch, (0.0, round(2 * HEIGHT + tall, 3)), True, 0.0)]
+
+
+def test_cell_under_a_switch_fails(own):
+    print("a tap laid in the row above a switch, where the switch reaches: refused")
+    layout = [(0.0, False, [(SWITCHES[0], False)]), (HEIGHT, True, [("gusset__tap_vgnd", False)])]
+    with pytest.raises(rows.RowError, match="overlaps"):
+        rows.lay(layout, own)
+
+
+def test_cells_that_abut_pass(own):
+    print("cells that meet at an edge or a corner are not an overlap")
+    tap = ("gusset__tap_vgnd", False)
+    layout = [(0.0, False, [(SWITCHES[0], False), tap]), (2 * HEIGHT, False, [Gap(rows.width_of(own[SWITCHES[0]])), tap])]
+    assert len(rows.lay(layout, own).references) == 3
+
+
+@pytest.mark.parametrize("layout, message", [
+    ([(0.0, False, [("gusset__nokit", False)])], "no layout"),
+    ([(0.0, False, [("gusset__tap_vgnd",)])], "entry"),
+    ([(0.0, False, [("gusset__tap_vgnd", "yes")])], "entry"),
+    ([(0.0, False, ["gusset__tap_vgnd"])], "entry"),
+    ([(0.0, False, [Gap(0)])], "positive width"),
+    ([(0.0, False, [Gap(-0.46)])], "positive width"),
+    ([(0.0, False, [Gap("0.46")])], "positive width"),
+    ([(0.0, False)], "a row is"),
+    ([[0.0, False, [("gusset__tap_vgnd", False)]]], "a row is"),
+    ([(0.0, "flipped", [("gusset__tap_vgnd", False)])], "a row is"),
+    ([("0", False, [("gusset__tap_vgnd", False)])], "a row is"),
+    ([(0.0, False, ("gusset__tap_vgnd", False))], "a row is"),
+])
+def test_garbled_layout_fails(own, layout, message):
+    print(f"{layout!r}: refused")
+    with pytest.raises(rows.RowError, match=message):
+        rows.lay(layout, own)
+
+
+def test_cell_without_a_marker_fails():
+    print("a cell with no areaid.sc marker can't be sized")
+    bare = gdstk.Cell("bare")
+    bare.add(gdstk.rectangle((0, 0), (0.46, 2.72), layer=68, datatype=20))
+    with pytest.raises(rows.RowError, match="no areaid.sc marker"):
+        rows.lay([(0.0, False, [("bare", False)])], {"bare": bare})
+
+
+def test_cell_off_the_row_height_fails():
+    print("a cell 4.00 um high, not a whole number of rows, is refused")
+    odd = gdstk.Cell("odd")
+    odd.add(gdstk.rectangle((0, 0), (0.46, 4.0), layer=81, datatype=4))
+    with pytest.raises(rows.RowError, match="whole number"):
+        rows.lay([(0.0, False, [("odd", False)])], {"odd": odd})

@@ -17,6 +17,9 @@ from gusset.cells.lowvt import LowVtCell
 from gusset.drawing import Box, nm
 from gusset.views.verilog import expression
 
+import connectivity
+from connectivity import touching
+
 ROOT = Path(__file__).resolve().parents[1]
 RULES = rule_table.load()
 LOW_VT = ["gusset__inv_1", "gusset__nand2_1"]
@@ -27,18 +30,15 @@ PINS = {
     "gusset__nand2_1": {"A": ("INPUT", "SIGNAL"), "B": ("INPUT", "SIGNAL"), "Y": ("OUTPUT", "SIGNAL")},
     "gusset__tap_vgnd": {},
     "gusset__clamp0_1": {"A": ("INPUT", "SIGNAL"), "SLEEP": ("INPUT", "SIGNAL"), "X": ("OUTPUT", "SIGNAL")},
+    "gusset__footer_x8": {"SLEEP_B": ("INPUT", "SIGNAL")},
 }
-SUPPLIES = {"VGND": "GROUND", "VPWR": "POWER", "VNB": "GROUND", "VPB": "POWER"}
+SUPPLIES = {"VGND": "GROUND", "VPWR": "POWER", "VNB": "GROUND", "VPB": "POWER", "VSS": "GROUND"}
 TAP_SUPPLIES = ["VGND", "VNB", "VPWR"]
+SWITCH_SUPPLIES = ["VGND", "VPWR", "VSS"]
+ROW_CELLS = [name for name, entry in CELLS.items() if not entry.switch]
+SWITCHES = [name for name, entry in CELLS.items() if entry.switch]
+SLICES = ["gusset__slice_footer_x8"]
 
-# Cuts and the layers each joins
-CUTS = {
-    "licon": {"diff", "tap", "poly", "li1"},
-    "mcon": {"li1", "met1"},
-    "via": {"met1", "met2"},
-    "via2": {"met2", "met3"},
-}
-CONDUCTORS = {"diff", "tap", "poly", "li1", "met1", "met2", "met3"}
 
 
 def rule(name):
@@ -71,7 +71,7 @@ def test_size_on_the_site(cells, name):
     print(f"{name}: {cell.width} by {cell.height} nm")
     assert cell.width > 0 and cell.width % 460 == 0
     assert cell.width == cell.sites * 460
-    assert cell.height == 2720
+    assert cell.height == (2 * 2720 if CELLS[name].switch else 2720)
     assert cell.drawing.on("boundary") == [Box(0, 0, cell.width, cell.height)]
     assert cell.drawing.on("areaid.sc") == [Box(0, 0, cell.width, cell.height)]
 
@@ -93,7 +93,7 @@ def test_labels_on_the_grid(cells):
     assert off == []
 
 
-@pytest.mark.parametrize("name", list(CELLS))
+@pytest.mark.parametrize("name", ROW_CELLS)
 def test_rails_span_the_cell(cells, name):
     print(f"{name}: VGND and VPWR met1 rails, with li1 under them, run the full width")
     cell = cells[name]
@@ -162,7 +162,7 @@ def test_pins(cells, name):
     assert set(entry.inputs) == {pin for pin, (direction, _) in PINS[name].items() if direction == "INPUT"}
     assert set(entry.functions) == {pin for pin, (direction, _) in PINS[name].items() if direction == "OUTPUT"}
 
-    expected = TAP_SUPPLIES if name == "gusset__tap_vgnd" else list(SUPPLIES)
+    expected = TAP_SUPPLIES if name == "gusset__tap_vgnd" else SWITCH_SUPPLIES if name in SWITCHES else list(SUPPLIES)[:4]
     assert supplies == {pin: SUPPLIES[pin] for pin in expected}
     assert all(pin.direction == "INOUT" for pin in cell.pins if pin.use != "SIGNAL")
     assert len({pin.name for pin in cell.pins}) == len(cell.pins)
@@ -183,35 +183,9 @@ def test_tap_vnb_strap(cells):
 
 # Tap connectivity
 
-def touching(first, second):
-    """Boxes that share an area or an edge; a shared corner does not join them."""
-    across = min(first.right, second.right) - max(first.left, second.left)
-    up = min(first.top, second.top) - max(first.bottom, second.bottom)
-    return across >= 0 and up >= 0 and across + up > 0
-
-
-def joined(first, second):
-    (first_layer, first_box), (second_layer, second_box) = first, second
-    if first_layer in CONDUCTORS and first_layer == second_layer:
-        return touching(first_box, second_box)
-    if first_layer in CUTS and second_layer in CUTS[first_layer]:
-        return first_box.overlaps(second_box)
-    if second_layer in CUTS and first_layer in CUTS[second_layer]:
-        return first_box.overlaps(second_box)
-    return False
-
-
 def reach(shapes, start):
     """Every shape joined to a start shape through conductors and cuts."""
-    seen = set(start)
-    queue = list(start)
-    while queue:
-        index = queue.pop()
-        for other, shape in enumerate(shapes):
-            if other not in seen and joined(shapes[index], shape):
-                seen.add(other)
-                queue.append(other)
-    return {shapes[index] for index in seen}
+    return {shapes[index] for index in connectivity.reach(shapes, start)}
 
 
 def p_tap(cell, shapes):
@@ -288,9 +262,15 @@ def test_build_writes_every_view(library, name):
 
 def test_build_writes_nothing_else(library):
     out, _ = library
-    print("the build folder holds the three views of the registry's cells and nothing more")
-    for kind, suffix in (("gds", "gds"), ("lef", "lef"), ("verilog", "v")):
-        assert sorted(path.name for path in (out / kind).iterdir()) == sorted(f"{name}.{suffix}" for name in CELLS)
+    print("the build folder holds the views of the registry's cells, the switch site and the slices, and nothing more")
+    expected = {
+        "gds": [f"{name}.gds" for name in list(CELLS) + SLICES],
+        "lef": [f"{name}.lef" for name in list(CELLS) + SLICES] + ["gusset_switch.lef"],
+        "verilog": [f"{name}.v" for name in list(CELLS) + SLICES],
+        "cells": [f"{name}.cdl" for name in SLICES],
+    }
+    for kind, names in expected.items():
+        assert sorted(path.name for path in (out / kind).iterdir()) == sorted(names)
 
 
 def test_build_one_named_cell(tmp_path):
@@ -326,7 +306,11 @@ def test_committed_views_are_current(library, folder, suffix):
     out, _ = library
     print(f"{folder}/*.{suffix} equal a fresh build")
     committed = sorted(path.name for path in (ROOT / folder).glob(f"*.{suffix}"))
-    assert committed == sorted(f"{name}.{suffix}" for name in CELLS)
+    expected = [f"{name}.{suffix}" for name in CELLS]
+    expected += [f"{name}.{suffix}" for name in SLICES]
+    if folder == "lef":
+        expected.append("gusset_switch.lef")
+    assert committed == sorted(expected)
     for name in committed:
         assert (ROOT / folder / name).read_text() == (out / folder / name).read_text(), name
 

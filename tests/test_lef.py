@@ -37,7 +37,7 @@ def test_round_trip(built):
     macro = macros[0]
     assert macro.name == abstract.name
     assert (macro.width, macro.height) == (abstract.width, abstract.height)
-    assert macro.site == abstract.site == "unithd"
+    assert macro.site == abstract.site == ("gusset_switch" if CELLS[abstract.name].switch else "unithd")
     assert macro.kind == abstract.kind
     assert sorted(pin.name for pin in macro.pins) == sorted(pin.name for pin in abstract.pins)
     written = {pin.name: pin for pin in abstract.pins}

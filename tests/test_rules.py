@@ -43,6 +43,9 @@ hvtp.1 hvtp.2 hvtp.3 hvtp.4 hvtp.5
 site.unithd.width site.unithd.height rail.met1.width rail.li1.width row.nwell.bottom
 """.split()
 
+# Resistances the hand calculations need
+REQUIRED_RESISTANCES = "li1 met1 met2 licon.ndiff mcon via".split()
+
 GOOD_RULE = '''
 [rule."poly.1a"]
 value = 0.15
@@ -176,6 +179,83 @@ def test_none_decks_have_a_reason():
     print(f"rules no deck states: {undecked}")
     for name in undecked:
         assert TABLE[name] > 0 and TABLE.entry(name)["reason"].strip()
+
+
+# Resistance reader
+
+GOOD_RESISTANCE = '''
+[resistance."met1"]
+nominal = 0.125
+high = 0.145
+low = 0.105
+about = "sheet resistance of met1, ohm per square"
+deck = "magic"
+find = "resist (allm1)/metal1"
+'''
+
+
+def test_required_resistances_present():
+    missing = [name for name in REQUIRED_RESISTANCES if name not in TABLE.resistance_names()]
+    print(f"checked {len(REQUIRED_RESISTANCES)} required resistances, missing: {missing}")
+    assert not missing
+    for name in REQUIRED_RESISTANCES:
+        values = [TABLE.resistance(name, variant) for variant in rules.VARIANTS]
+        print(f"  {name}: {dict(zip(rules.VARIANTS, values))}, {TABLE.resistance_entry(name)['about']}")
+        assert all(isinstance(value, float) for value in values)
+
+
+def test_resistance_of_a_small_table(tmp_path):
+    path = write(tmp_path, GOOD_RULE + GOOD_RESISTANCE)
+    table = rules.load(path)
+    print(f"met1 from {path}: {[table.resistance('met1', variant) for variant in rules.VARIANTS]}")
+    assert table.resistance("met1") == 0.125
+    assert table.resistance("met1", "high") == 0.145
+    assert table.resistance("met1", "low") == 0.105
+
+
+def test_unknown_resistance_or_variant(tmp_path):
+    print("an unknown resistance, an unknown variant, and a table without resistances")
+    with pytest.raises(RuleError, match="met9"):
+        TABLE.resistance("met9")
+    with pytest.raises(RuleError, match="typ"):
+        TABLE.resistance("met1", "typ")
+    table = rules.load(write(tmp_path, GOOD_RULE))
+    with pytest.raises(RuleError, match=r"'met1' is not in the rule table"):
+        table.resistance("met1")
+
+
+@pytest.mark.parametrize("edit, why", [
+    (("high = 0.145\n", ""), "no high value"),
+    (("nominal = 0.125\n", ""), "no nominal value"),
+    (("high = 0.145", 'high = "0.145"'), "a string"),
+    (("low = 0.105", "low = 0"), "zero"),
+    (("low = 0.105", "low = -0.105"), "negative"),
+    (("nominal = 0.125", "nominal = nan"), "not a number"),
+    (("high = 0.145", "high = inf"), "infinite"),
+    (("high = 0.145", "high = true"), "a boolean"),
+    (("low = 0.105", "low = 0.126"), "low above nominal"),
+    (("high = 0.145", "high = 0.124"), "high below nominal"),
+    (('deck = "magic"', 'deck = "klayout"'), "a deck other than Magic"),
+    (('find = "resist (allm1)/metal1"\n', ""), "no find text"),
+    (('find = "resist (allm1)/metal1"', 'find = " "'), "blank find text"),
+    (('about = "sheet resistance of met1, ohm per square"\n', ""), "no about text"),
+    (("low = 0.105", "low = 0.105\ntypical = 0.125"), "an unknown key"),
+    (('[resistance."met1"]', 'resistance = 3\n[other]'), "resistance not a table of tables"),
+])
+def test_garbled_resistance(tmp_path, edit, why):
+    old, new = edit
+    assert old in GOOD_RESISTANCE
+    path = write(tmp_path, GOOD_RULE + GOOD_RESISTANCE.replace(old, new))
+    print(f"refusing a resistance with {why}")
+    with pytest.raises(RuleError, match=re.escape(str(path))):
+        rules.load(path)
+
+
+def test_empty_resistance_table(tmp_path):
+    path = write(tmp_path, GOOD_RULE + '\n[resistance."met1"]\n')
+    print("refusing an empty resistance table")
+    with pytest.raises(RuleError, match=r"met1.*no nominal value"):
+        rules.load(path)
 
 
 # Model bins
@@ -482,3 +562,126 @@ def test_model_bins_file_is_up_to_date():
     committed = (ROOT / "rules" / "model_bins.toml").read_text()
     print(f"regenerating model bins from {root / tool.MODEL_FILE}")
     assert tool.render(root) == committed, "rules/model_bins.toml is stale: run tools/model_bins.py"
+
+
+# Resistances in Magic's extract section
+
+@functools.lru_cache(maxsize=None)
+def extract_statements(path: Path) -> tuple[tuple[str, ...], tuple[tuple[int, frozenset, str], ...]]:
+    """The variants of the extract style ngspice, and its statements with the variants that each one is under."""
+    lines = _text(path).splitlines()
+    try:
+        start = lines.index("extract")
+        end = lines.index("end", start)
+    except ValueError:
+        pytest.fail(f"{path} has no extract section")
+
+    # Follow the style and variants lines
+    style, every, active, statements = None, (), frozenset(), []
+    for index in range(start + 1, end):
+        words = lines[index].split("#")[0].split()
+        if not words:
+            continue
+        if words[0] == "style":
+            style = words[1]
+            if style == "ngspice":
+                assert words[2:3] == ["variants"], f"{path.name}:{index + 1}: the ngspice style lists no variants"
+                every = tuple(re.findall(r"\((\w*)\)", words[3]))
+            active = frozenset(every)
+            continue
+        if style != "ngspice":
+            continue
+        if words[0] == "variants":
+            active = frozenset(every) if words[1] == "*" else frozenset(re.findall(r"\((\w*)\)", words[1]))
+            continue
+        statements.append((index + 1, active, " ".join(words)))
+    if not every:
+        pytest.fail(f"{path} has no extract style ngspice")
+    return every, tuple(statements)
+
+
+def resistance_figures(path: Path, find: str) -> dict[str, list[tuple[int, float, str]]]:
+    """Ohms that each Magic variant of the ngspice style states after `find`, one list per variant."""
+    every, statements = extract_statements(path)
+    wanted = find.split()
+    hits = {variant: [] for variant in every}
+    for line_number, active, statement in statements:
+        words = statement.split()
+        if words[:len(wanted)] != wanted:
+            continue
+        figure = words[len(wanted)] if len(words) > len(wanted) else ""
+        assert figure.isdigit(), f"{path.name}:{line_number}: no milliohms after {find!r}: {statement}"
+        for variant in active:
+            hits[variant].append((line_number, int(figure) / 1000, statement))
+    return hits
+
+
+def resistance_mismatches(table, name: str) -> list[str]:
+    """Where the table's resistance differs from the variant of Magic's deck that maps to it."""
+    entry = table.resistance_entry(name)
+    path = deck_path({"deck": entry["deck"]})
+    problems = []
+    for variant, hits in resistance_figures(path, entry["find"]).items():
+        wanted = table.resistance(name, rules.MAGIC_VARIANTS[variant])
+        if len(hits) != 1:
+            problems.append(f"{name}: ngspice({variant}) states {entry['find']!r} {len(hits)} times, not once")
+            continue
+        line_number, figure, statement = hits[0]
+        print(f"{name}: {path.name}:{line_number} ngspice({variant}) reads {figure:g}, "
+              f"table {rules.MAGIC_VARIANTS[variant]} {wanted:g}")
+        if not math.isclose(figure, wanted, rel_tol=0, abs_tol=1e-9):
+            problems.append(f"{name}: ngspice({variant}) states {figure} ohms at {path.name}:{line_number}, "
+                            f"the table's {rules.MAGIC_VARIANTS[variant]} value is {wanted}")
+    return problems
+
+
+def test_magic_variants_are_all_mapped():
+    every, _ = extract_statements(deck_path({"deck": "magic"}))
+    print(f"ngspice variants: {['(' + variant + ')' for variant in every]}")
+    assert set(every) == set(rules.MAGIC_VARIANTS)
+
+    # Check the mapping by the variants' names: hr high, lr low, the rest nominal
+    for variant in every:
+        expected = "high" if variant.startswith("hr") else "low" if variant.startswith("lr") else "nominal"
+        assert rules.MAGIC_VARIANTS[variant] == expected
+
+    # Magic takes the first variant when no script picks one
+    assert rules.MAGIC_VARIANTS[every[0]] == "nominal"
+
+
+@pytest.mark.parametrize("name", REQUIRED_RESISTANCES)
+def test_resistance_matches_deck(name):
+    assert not resistance_mismatches(TABLE, name)
+
+
+def with_resistance(name: str, **values):
+    """The rule table with values of one resistance replaced, by variant."""
+    resistances = {other: TABLE.resistance_entry(other) for other in TABLE.resistance_names()}
+    resistances[name] = {**resistances[name], **values}
+    return rules.Rules(TABLE.path, {name: TABLE.entry(name) for name in TABLE.names()}, resistances)
+
+
+@pytest.mark.parametrize("variant", rules.VARIANTS)
+@pytest.mark.parametrize("name", ["li1", "mcon"])
+def test_resistance_just_past_deck(name, variant):
+    # Nudge by one milliohm, the deck's resolution
+    nudged = TABLE.resistance(name, variant) + 0.001
+    print(f"{name} {variant} set to {nudged:g}")
+    problems = resistance_mismatches(with_resistance(name, **{variant: nudged}), name)
+    print("  " + "\n  ".join(problems))
+    assert problems and all(f"table's {variant} value" in problem for problem in problems)
+
+
+def test_resistance_variants_swapped():
+    high, low = TABLE.resistance("via", "high"), TABLE.resistance("via", "low")
+    print(f"via with high {low} and low {high}")
+    problems = resistance_mismatches(with_resistance("via", high=low, low=high), "via")
+    print("  " + "\n  ".join(problems))
+    assert any("table's high value" in problem for problem in problems)
+    assert any("table's low value" in problem for problem in problems)
+
+
+def test_resistance_find_text_missing_from_deck():
+    problems = resistance_mismatches(with_resistance("met1", find="resist (allm9)/metal9"), "met1")
+    print("  " + "\n  ".join(problems))
+    assert len(problems) == len(rules.MAGIC_VARIANTS) and all("0 times" in problem for problem in problems)

@@ -1,7 +1,7 @@
 """Tap cells"""
 
 from ..cell import RowCell
-from ..drawing import Box, Pin, nm
+from ..drawing import Box, Pin, nm, snap
 from ..primitives.tap import tap_strip
 from ..primitives.via import via_stack
 
@@ -43,8 +43,10 @@ def tap_vgnd(rules=None):
     ntap, ntap_li = tap_strip("n", x, start, end, implant=False, rules=cell.rules)
     cell.drawing.include(ntap)
 
-    # Widen the nwell past the sides, where the n-tap needs difftap.10 of it, up to the VPWR edge so that stacked taps merge
+    # Widen the nwell past the sides to nwell.1, and to difftap.10 around the n-tap, up to the VPWR edge so that
+    # stacked taps merge. A tap beside a switch, which has no nwell, keeps nwell.1 on its own.
     reach = ntap.bounds("tap").grown(cell.rule("difftap.10"))
-    cell.drawing.add("nwell", Box(reach.left, cell.rule("row.nwell.bottom"), reach.right, height))
+    side = snap(max(0, (cell.rule("nwell.1") - width + 1) // 2), up=True)
+    cell.drawing.add("nwell", Box(min(reach.left, -side), cell.rule("row.nwell.bottom"), max(reach.right, width + side), height))
     cell.drawing.add("li1", Box(ntap_li.left, ntap_li.bottom, ntap_li.right, cell.vpwr_li.top))
     return cell

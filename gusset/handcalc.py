@@ -1,0 +1,407 @@
+"""Hand figures of the footer"""
+
+from __future__ import annotations
+
+import dataclasses
+import re
+import tomllib
+from pathlib import Path
+
+from . import rules as rule_table
+from . import spice
+from .drawing import Box
+from .slices import label_point, quadrants
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "gusset.limits.toml"
+DEVICE = "sky130_fd_pr__nfet_01v8"
+
+# Drain bias of the on-resistance run, well inside the linear region
+SMALL_VDS = 0.01
+
+# Currents of a strip must cancel to this fraction of the footer current
+BALANCE = 1e-9
+
+
+class HandError(ValueError):
+    """A corner, drawing or extraction that the hand figures can't use."""
+
+
+# Corners and extraction
+
+def corner(name: str, limits: str | Path = LIMITS) -> dict:
+    """The [[corner]] of the limits file with this name: process, vdd, temp, and res where given."""
+    limits = Path(limits)
+    try:
+        document = tomllib.loads(limits.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise HandError(f"can't read the limits file {limits}: {error}") from None
+    entries = document.get("corner")
+    if not isinstance(entries, list):
+        raise HandError(f"{limits} has no [[corner]] tables")
+    found = [entry for entry in entries if isinstance(entry, dict) and entry.get("name") == name]
+    if not found:
+        known = ", ".join(str(entry.get("name")) for entry in entries if isinstance(entry, dict))
+        raise HandError(f"corner {name!r} is not in {limits} (known: {known})")
+    if len(found) > 1:
+        raise HandError(f"corner {name!r} is in {limits} {len(found)} times")
+
+    # Check the parts the runs need
+    entry = found[0]
+    if not isinstance(entry.get("process"), str) or not entry["process"]:
+        raise HandError(f"corner {name!r} in {limits} has no process")
+    for key in ("vdd", "temp"):
+        value = entry.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise HandError(f"corner {name!r} in {limits} has {key} = {value!r}, not a number")
+    if not entry["vdd"] > 0:
+        raise HandError(f"corner {name!r} in {limits} has vdd = {entry['vdd']}, not above 0")
+    return entry
+
+
+def extraction_variant(ext: str | Path) -> str:
+    """The rule table's resistance variant of a Magic .ext file, read from its "style ngspice(...)" line.
+
+    Magic writes the style it extracted with at the head of every .ext file. The run's corner does not
+    choose it: signoff extracts each cell once, without an "extract style" command, so Magic takes the
+    first variant, ngspice(), which holds the nominal values.
+    """
+    ext = Path(ext)
+    try:
+        text = ext.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise HandError(f"can't read the extraction {ext}: {error}") from None
+    styles = re.findall(r"^style\s+(\S+)\s*$", text, re.MULTILINE)
+    if len(styles) != 1:
+        raise HandError(f"{ext} has {len(styles)} style lines, not one")
+    match = re.fullmatch(r"ngspice\((\w*)\)", styles[0])
+    if not match or match.group(1) not in rule_table.MAGIC_VARIANTS:
+        raise HandError(f"{ext} was extracted with style {styles[0]}, which the rule table does not map")
+    return rule_table.MAGIC_VARIANTS[match.group(1)]
+
+
+# Footer geometry
+
+@dataclasses.dataclass
+class Half:
+    """One met1 strap of a column, with the cuts on it. feed is the y where a drain strap meets a VGND rail."""
+
+    strap: Box
+    mcons: list
+    vias: list
+    feed: int | None
+
+
+@dataclasses.dataclass
+class Column:
+    """A source or drain column of the footer, with the fraction of the footer current that it carries."""
+
+    index: int
+    x: int
+    kind: str
+    share: float
+    stripe: Box
+    licons: list
+    halves: list
+
+    @property
+    def mcon_count(self) -> int:
+        return sum(len(half.mcons) for half in self.halves)
+
+
+def _inside(box: Box, outer: Box) -> bool:
+    return outer.left <= box.left and box.right <= outer.right and outer.bottom <= box.bottom and box.top <= outer.top
+
+
+def diffusion(cell) -> Box:
+    """The footer's one diffusion box."""
+    boxes = cell.drawing.on("diff")
+    if len(boxes) != 1:
+        raise HandError(f"{cell.name}: the footer draws {len(boxes)} diffusion boxes, not one")
+    return boxes[0]
+
+
+def gate_length(cell) -> int:
+    """The drawn gate length in nm: the width of the poly that crosses the diffusion at each gate."""
+    active = diffusion(cell)
+    lengths = []
+    for x in cell.gates:
+        crossing = [box for box in cell.drawing.on("poly")
+                    if box.left < x < box.right and box.bottom < active.bottom and active.top < box.top]
+        if len(crossing) != 1:
+            raise HandError(f"{cell.name}: {len(crossing)} poly boxes cross the diffusion at x = {x} nm, not one")
+        lengths.append(crossing[0].width)
+    if not lengths:
+        raise HandError(f"{cell.name}: the footer has no gates")
+    if len(set(lengths)) != 1:
+        raise HandError(f"{cell.name}: the gates are drawn {sorted(set(lengths))} nm long, not all alike")
+    return lengths[0]
+
+
+def finger_width(cell) -> int:
+    """The drawn width of one finger in nm: the diffusion's height, which must agree with cell.finger_width."""
+    drawn = diffusion(cell).height
+    if drawn != cell.finger_width:
+        raise HandError(f"{cell.name}: the diffusion is {drawn} nm high, but finger_width is {cell.finger_width} nm")
+    return drawn
+
+
+def total_width(cell) -> float:
+    """The footer's total channel width in um: the finger count times the drawn finger width."""
+    if cell.fingers != len(cell.gates):
+        raise HandError(f"{cell.name}: {cell.fingers} fingers but {len(cell.gates)} gates")
+    return cell.fingers * finger_width(cell) / 1000
+
+
+def columns(cell) -> list[Column]:
+    """The footer's source and drain columns as the drawing holds them.
+
+    A column is a drain when its straps run onto a VGND rail, and a source when they carry vias. Each finger
+    carries the same current, so a column carries 1/fingers of the footer current for each gate beside it:
+    the outer source columns carry half as much as the inner ones. A column's licons share its current
+    equally, and so do its mcons, both strap halves alike, because the li1 stripe joins them over the full
+    height. The vias of a strap half share that half's current equally.
+    """
+    if not cell.gates or cell.fingers != len(cell.gates):
+        raise HandError(f"{cell.name}: {cell.fingers} fingers but {len(cell.gates)} gates")
+    rails = [*cell.vgnd_rails, cell.vpwr_rail]
+    centres = [stripe.center_x for stripe in cell.stripes]
+    found = []
+    for index, stripe in enumerate(cell.stripes):
+        x = stripe.center_x
+
+        # Count the gates beside the column
+        left = centres[index - 1] if index else float("-inf")
+        right = centres[index + 1] if index + 1 < len(centres) else float("inf")
+        beside = [gate for gate in cell.gates if left < gate < right]
+        if not beside:
+            raise HandError(f"{cell.name}: column {index} at x = {x} nm has no gate beside it")
+
+        # Find the straps and the cuts on them
+        licons = [box for box in cell.drawing.on("licon") if _inside(box, stripe)]
+        straps = [box for box in cell.drawing.on("met1")
+                  if box not in rails and box.left <= x <= box.right and box.bottom < stripe.top and stripe.bottom < box.top]
+        halves = []
+        for strap in sorted(straps, key=lambda box: box.bottom):
+            feeds = [rail.top if rail.center_y < strap.center_y else rail.bottom
+                     for rail in cell.vgnd_rails if rail.overlaps(strap)]
+            if len(feeds) > 1:
+                raise HandError(f"{cell.name}: the strap {strap} of column {index} meets {len(feeds)} VGND rails")
+            halves.append(Half(strap,
+                               [box for box in cell.drawing.on("mcon") if _inside(box, strap) and _inside(box, stripe)],
+                               [box for box in cell.drawing.on("via") if _inside(box, strap)],
+                               feeds[0] if feeds else None))
+
+        # Tell sources from drains
+        fed = [half.feed is not None for half in halves]
+        lifted = [bool(half.vias) for half in halves]
+        if halves and all(fed) and not any(lifted):
+            kind = "drain"
+        elif halves and all(lifted) and not any(fed):
+            kind = "source"
+        else:
+            raise HandError(f"{cell.name}: column {index} at x = {x} nm is neither a drain (straps on a VGND rail) "
+                            f"nor a source (straps with vias): {len(halves)} straps")
+        if not licons:
+            raise HandError(f"{cell.name}: column {index} has no licon")
+        if any(not half.mcons for half in halves):
+            raise HandError(f"{cell.name}: a strap of column {index} has no mcon")
+        found.append(Column(index, x, kind, len(beside) / cell.fingers, stripe, licons, halves))
+
+    # Check that each gate lies between a source and a drain
+    for gate in cell.gates:
+        kinds = {column.kind for column in found if column.stripe.center_x in _neighbours(centres, gate)}
+        if kinds != {"source", "drain"}:
+            raise HandError(f"{cell.name}: the gate at x = {gate} nm does not lie between a source and a drain")
+    return found
+
+
+def _neighbours(centres: list[int], x: int) -> tuple[int, ...]:
+    below = [centre for centre in centres if centre < x]
+    above = [centre for centre in centres if centre > x]
+    return tuple(([max(below)] if below else []) + ([min(above)] if above else []))
+
+
+def line_resistance(sheet: float, width: int, currents: list[tuple[int, float]]) -> float:
+    """Ohms of a straight strip for the footer current, from the currents that enter it (+) and leave it (-).
+
+    currents holds (position along the strip in nm, fraction of the footer current). The strip carries the
+    running sum between neighbouring positions, and its resistance is the power it burns per unit current
+    squared: sheet * length / width * fraction^2, summed over the pieces.
+    """
+    if width <= 0:
+        raise HandError(f"a strip {width} nm wide")
+    if not currents:
+        raise HandError("a strip with no currents")
+    if abs(sum(fraction for _, fraction in currents)) > BALANCE:
+        raise HandError(f"the currents of a strip add up to {sum(fraction for _, fraction in currents):.3g}, not 0")
+    ordered = sorted(currents)
+    ohms, running = 0.0, 0.0
+    for (position, fraction), (following, _) in zip(ordered, ordered[1:]):
+        running += fraction
+        ohms += sheet * (following - position) / width * running ** 2
+    return ohms
+
+
+def _cut_current(column: Column, half: Half, layer: str) -> float:
+    """The fraction of the footer current through one cut of a layer on a column."""
+    if layer == "licon":
+        return column.share / len(column.licons)
+    if layer == "mcon":
+        return column.share / column.mcon_count
+    if not half.vias:
+        raise HandError(f"column {column.index} has a strap without vias")
+    return column.share * len(half.mcons) / column.mcon_count / len(half.vias)
+
+
+def _resistance(rules, name: str, variant: str) -> float:
+    # Test for None: a table that holds only resistances has no rules, and so is false.
+    return (rules if rules is not None else rule_table.load()).resistance(name, variant)
+
+
+# Resistance parts
+
+def licon_resistance(cell, kind: str, variant: str = "nominal", rules=None) -> float:
+    """Ohms of the licons of the drain or source columns, counted on the drawing.
+
+    Each licon carries an equal part of its column's current, so a column adds R_licon * share^2 / licons,
+    where share is the column's fraction of the footer current.
+    """
+    if kind not in ("drain", "source"):
+        raise HandError(f"licons of {kind!r} columns: want drain or source")
+    per_cut = _resistance(rules, "licon.ndiff", variant)
+    return sum(per_cut * _cut_current(column, None, "licon") ** 2 * len(column.licons)
+               for column in columns(cell) if column.kind == kind)
+
+
+def mcon_resistance(cell, variant: str = "nominal", rules=None) -> float:
+    """Ohms of the mcons of every column, which share their column's current equally: R_mcon * share^2 / mcons."""
+    per_cut = _resistance(rules, "mcon", variant)
+    return sum(per_cut * _cut_current(column, None, "mcon") ** 2 * column.mcon_count for column in columns(cell))
+
+
+def via_resistance(cell, variant: str = "nominal", rules=None) -> float:
+    """Ohms of the vias of the source straps up to the met2 bars.
+
+    A strap half carries the current of its own mcons, which its vias share equally.
+    """
+    per_cut = _resistance(rules, "via", variant)
+    return sum(per_cut * _cut_current(column, half, "via") ** 2 * len(half.vias)
+               for column in columns(cell) if column.kind == "source" for half in column.halves)
+
+
+def stripe_resistance(cell, variant: str = "nominal", rules=None) -> float:
+    """Ohms of the li1 stripes, each a strip that its licons feed and its mcons drain, by line_resistance."""
+    sheet = _resistance(rules, "li1", variant)
+    total = 0.0
+    for column in columns(cell):
+        currents = [(licon.center_y, _cut_current(column, None, "licon")) for licon in column.licons]
+        currents += [(mcon.center_y, -_cut_current(column, None, "mcon")) for half in column.halves for mcon in half.mcons]
+        total += line_resistance(sheet, column.stripe.width, currents)
+    return total
+
+
+def strap_resistance(cell, variant: str = "nominal", rules=None) -> float:
+    """Ohms of the met1 straps, each half a strip by line_resistance.
+
+    A drain half takes its current from the VGND rail at the rail's inner edge and hands it to its mcons.
+    A source half takes it from its mcons and hands it to its vias.
+    """
+    sheet = _resistance(rules, "met1", variant)
+    total = 0.0
+    for column in columns(cell):
+        for half in column.halves:
+            mcon_current = _cut_current(column, half, "mcon")
+            if column.kind == "drain":
+                currents = [(half.feed, mcon_current * len(half.mcons))]
+                currents += [(mcon.center_y, -mcon_current) for mcon in half.mcons]
+            else:
+                currents = [(mcon.center_y, mcon_current) for mcon in half.mcons]
+                currents += [(via.center_y, -_cut_current(column, half, "via")) for via in half.vias]
+            total += line_resistance(sheet, half.strap.width, currents)
+    return total
+
+
+def rail_resistance(result, variant: str = "nominal", rules=None) -> float:
+    """Ohms of the lower VGND rail of a slice between the footer's left side and the VGND label.
+
+    The lower-left quarter's cells draw their current evenly along this stretch, so the label, at its far
+    end, sits R_rail / 2 above the footer's side for the quarter's current. Per unit of footer current that
+    is R_rail * (the quarter's chains / all chains) / 2. The label is where the bench reads the virtual ground.
+    """
+    footers = [placement for placement in result.placements if placement.name == result.switch]
+    if len(footers) != 1:
+        raise HandError(f"{result.name} places {len(footers)} {result.switch}, not one")
+    footer = footers[0]
+    layer, rail = result.ports["VGND"][0]
+    if layer != "met1":
+        raise HandError(f"{result.name}: the labelled VGND shape is on {layer}, not met1")
+    x, y = label_point("VGND", rail, result)
+    if not (rail.left <= x <= rail.right and rail.bottom <= y <= rail.top):
+        raise HandError(f"{result.name}: the VGND label at ({x}, {y}) nm is off its rail {rail}")
+    if not rail.left <= footer.x <= rail.right:
+        raise HandError(f"{result.name}: the lower VGND rail {rail} does not reach the footer at x = {footer.x} nm")
+    length = footer.x - x
+    if length <= 0:
+        raise HandError(f"{result.name}: the VGND label at x = {x} nm is not left of the footer at x = {footer.x} nm")
+    share = len(quadrants(result.chains)[0]) / result.chains
+    return _resistance(rules, "met1", variant) * length / rail.height * share / 2
+
+
+# Device runs
+
+def finger_current(cell, corner_name: str, folder, drain: str, gate: str, limits: str | Path = LIMITS) -> float:
+    """Amperes into the drain of one finger at its drawn width and length, its source and body on ground.
+
+    drain and gate are ngspice values, which may name the corner's {vdd} or {vds} = SMALL_VDS.
+    """
+    entry = corner(corner_name, limits)
+    width, length = finger_width(cell) / 1000, gate_length(cell) / 1000
+    deck = "\n".join([
+        f"* one finger of {cell.name}",
+        f"vd d 0 {drain}",
+        f"vg g 0 {gate}",
+        f"xfinger d g 0 0 {DEVICE} w={width:g} l={length:g}",
+        ".control",
+        "op",
+        "let finger_amps = -i(vd)",
+        "print finger_amps",
+        ".endc",
+        ".end",
+        "",
+    ])
+    output = spice.run(deck, folder, entry["process"], entry["temp"], params={"vdd": entry["vdd"], "vds": SMALL_VDS})
+    amps = spice.figures(output, ["finger_amps"])["finger_amps"]
+    if not amps > 0:
+        raise HandError(f"finger_amps = {amps} at {corner_name}, not above 0; see {Path(folder) / 'run.log'}")
+    return amps
+
+
+def channel_resistance(cell, corner_name: str, folder, limits: str | Path = LIMITS) -> float:
+    """Ohms of the footer's channels: one finger at Vgs = vdd and Vds = SMALL_VDS, divided by the finger count."""
+    return SMALL_VDS / finger_current(cell, corner_name, folder, "{vds}", "{vdd}", limits) / cell.fingers
+
+
+def off_current_per_um(cell, corner_name: str, folder, limits: str | Path = LIMITS) -> float:
+    """Amperes per um of one finger at its drawn width with Vgs = 0 and Vds = vdd: the channel's leakage alone."""
+    return finger_current(cell, corner_name, folder, "{vdd}", "0", limits) / (finger_width(cell) / 1000)
+
+
+# Sum
+
+def footer_resistance(cell, result, corner_name: str, folder, variant: str = "nominal", rules=None,
+                      limits: str | Path = LIMITS) -> dict[str, float]:
+    """The hand resistance from the VGND label to VSS, in ohms by part, for the whole footer current.
+
+    The met2 bars and joins on the way to VSS are left out. They add a fraction of an ohm.
+    """
+    return {
+        "channel": channel_resistance(cell, corner_name, folder, limits),
+        "drain licons": licon_resistance(cell, "drain", variant, rules),
+        "source licons": licon_resistance(cell, "source", variant, rules),
+        "mcons": mcon_resistance(cell, variant, rules),
+        "vias": via_resistance(cell, variant, rules),
+        "li1 stripes": stripe_resistance(cell, variant, rules),
+        "met1 straps": strap_resistance(cell, variant, rules),
+        "VGND rail": rail_resistance(result, variant, rules),
+    }

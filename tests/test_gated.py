@@ -1,0 +1,151 @@
+"""Footer figures of the gated slice against hand figures"""
+
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from gusset import handcalc, spice
+from gusset.cells.switches import footer_x8
+from gusset.slices import build_slice
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/gusset.toml"
+BENCH = "gated_x8"
+
+# Files that `signoff run signoff/gusset.toml` leaves
+RUN = ROOT / "build/signoff/gusset"
+VALUES = RUN / "spec/values.csv"
+EXTRACTION = RUN / "cells/gusset__slice_footer_x8/rc/flat.ext"
+
+# The bounce is rated at the slow corner
+BOUNCE_CORNER = "ss_100C_1v60"
+
+# Hand figure over signoff's
+BOUNCE_SPREAD = 0.3
+LEAK_FACTOR = 2.0
+
+
+def spec_limit(row: str, bound: str) -> float:
+    with (ROOT / "signoff/gusset.limits.toml").open("rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return next(entry[bound] for entry in rows if entry["name"] == row)
+
+
+SLEEP_LIMIT = spec_limit("footer_x8_sleep_leak", "max")
+
+
+def signoff_file(path: Path) -> Path:
+    # Fail through pytest.fail, not assert, so that a strict xfail on AssertionError can't take a missing file
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run `signoff run {CONFIG}` first")
+    return path
+
+
+def run_log(corner_name: str) -> Path:
+    return signoff_file(RUN / "spec" / BENCH / corner_name / "run.log")
+
+
+def bench_figure(corner_name: str, name: str) -> float:
+    """A figure that the bench printed in the sign-off run at a corner."""
+    return spice.figures(run_log(corner_name).read_text(), [name])[name]
+
+
+def corner_names() -> list[str]:
+    with (ROOT / "signoff/gusset.limits.toml").open("rb") as handle:
+        return [entry["name"] for entry in tomllib.load(handle)["corner"]]
+
+
+def test_corners_share_one_extraction():
+    """Every corner simulates the same wire resistors, which the .ext's style says are the nominal ones."""
+    variant = handcalc.extraction_variant(signoff_file(EXTRACTION))
+    print(f"{EXTRACTION.relative_to(ROOT)}: {variant} resistances")
+    assert variant == "nominal"
+
+    # Compare the sorted resistor values of each corner's netlist
+    found = {}
+    for corner_name in corner_names():
+        netlist = signoff_file(RUN / "spec" / BENCH / corner_name / "cells.spice")
+        values = sorted(float(ohms) for ohms in re.findall(r"^Rw\d+ \S+ \S+ (\S+)$", netlist.read_text(), re.MULTILINE))
+        print(f"  {corner_name}: {len(values)} wire resistors")
+        assert values, f"{netlist} holds no wire resistors"
+        found[corner_name] = values
+    first = next(iter(found.values()))
+    assert all(values == first for values in found.values())
+
+
+def test_bounce_against_hand_resistance(tmp_path):
+    """bounce_mv against the peak ground current times the footer's hand resistance, at the slow corner."""
+    variant = handcalc.extraction_variant(signoff_file(EXTRACTION))
+    bounce = spice.signoff_value(signoff_file(VALUES), CONFIG, BENCH, "bounce_mv", BOUNCE_CORNER)
+    peak = bench_figure(BOUNCE_CORNER, "ground_peak_ma")
+
+    # Check that the log and values.csv come from the same run
+    logged = bench_figure(BOUNCE_CORNER, "bounce_mv")
+    assert math.isclose(logged, bounce, rel_tol=1e-6), f"run.log says {logged} mV, values.csv {bounce} mV"
+
+    # Add up the parts
+    parts = handcalc.footer_resistance(footer_x8(), build_slice(), BOUNCE_CORNER, tmp_path, variant)
+    print(f"{BOUNCE_CORNER}, {variant} resistances")
+    for name, ohms in parts.items():
+        print(f"  {name:14} {ohms:8.3f} ohm")
+    total = sum(parts.values())
+    hand = peak * total
+    ratio = hand / bounce
+    print(f"  {'total':14} {total:8.3f} ohm")
+    print(f"  {peak:.4f} mA x {total:.2f} ohm = {hand:.2f} mV, signoff {bounce:.2f} mV, ratio {ratio:.3f}")
+    assert abs(ratio - 1) <= BOUNCE_SPREAD
+
+
+@pytest.mark.parametrize("corner_name", [
+    "tt_025C_1v80",
+    pytest.param("ss_100C_1v60", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "At ss_100C_1v60 the slice draws 0.836 nA in sleep, but the footer's channels alone leak 0.385 nA, "
+        "a ratio of 0.46: the gated low-Vt n+ junctions on the virtual ground leak into the grounded substrate "
+        "there about as much again, and a one-device channel run leaves them out"))),
+])
+def test_sleep_current_against_channel_leakage(tmp_path, corner_name):
+    """sleep_na against the footer's total width times one finger's off current per um."""
+    measured = bench_figure(corner_name, "sleep_na")
+    cell = footer_x8()
+    per_um = handcalc.off_current_per_um(cell, corner_name, tmp_path)
+    width = handcalc.total_width(cell)
+    hand = per_um * width * 1e9
+    ratio = hand / measured
+    print(f"{corner_name}: {per_um * 1e12:.4f} pA/um x {width:.2f} um = {hand:.5f} nA, "
+          f"signoff sleep_na {measured:.5f} nA, ratio {ratio:.3f}")
+    assert 1 / LEAK_FACTOR <= ratio <= LEAK_FACTOR
+
+
+def test_sleep_row_sees_the_virtual_ground_tied_to_true_ground(tmp_path):
+    """gating_ratio of the extracted slice, clean and with its virtual ground tied to VSS, against 0.01.
+
+    signoff can't extract the slice under the tap_vnb_on_virtual_rail patch, because the tie joins two ports
+    on the substrate's net, so its footer_x8_sleep_leak entry gets no value. This run stands in for it: it
+    puts the patch's tie, 1 mOhm from VGND to VSS, on the clean extracted slice of the sign-off run and reads
+    the sleep current from operating points as the bench does.
+    """
+    corner_name = "tt_025C_1v80"
+    netlist = signoff_file(RUN / "spec" / BENCH / corner_name / "cells.spice")
+    chains = build_slice().chains
+    ports = " ".join([f"{name}{k}" for name in ("a", "z") for k in range(chains)])
+    lines = [f"* gusset__slice_footer_x8 clean and with its virtual ground tied to true ground", f".include {netlist}"]
+    lines += [f"va{k} a{k} 0 0" for k in range(chains)]
+    for copy, sleep_b, tie in (("sleep", "0", False), ("on", "{vdd}", False), ("tied", "0", True)):
+        lines += [f"vpwr{copy} pwr{copy} 0 {{vdd}}", f"vsleep{copy} sb{copy} 0 {sleep_b}"]
+        lines.append(f"x{copy} {ports.replace('z', f'{copy}z')} sb{copy} vgnd{copy} pwr{copy} 0 gusset__slice_footer_x8")
+        if tie:
+            lines.append(f"rtie vgnd{copy} 0 1e-3")
+    lines += [".control", "op"]
+    lines += [f"let {copy}_na = -1e9 * i(vpwr{copy})" for copy in ("sleep", "on", "tied")]
+    lines += ["let clean_ratio = sleep_na / on_na", "let tied_ratio = tied_na / on_na",
+              "print sleep_na on_na tied_na clean_ratio tied_ratio", ".endc", ".end", ""]
+    corner_entry = handcalc.corner(corner_name)
+    output = spice.run("\n".join(lines), tmp_path / "tied", corner_entry["process"], corner_entry["temp"],
+                       params={"vdd": corner_entry["vdd"]})
+    found = spice.figures(output, ["sleep_na", "on_na", "tied_na", "clean_ratio", "tied_ratio"])
+    print(f"{corner_name}: sleep {found['sleep_na']:.5f} nA, on {found['on_na']:.3f} nA, tied {found['tied_na']:.3f} nA")
+    print(f"  gating_ratio clean {found['clean_ratio']:.3g}, tied {found['tied_ratio']:.3g}, limit {SLEEP_LIMIT}")
+    assert found["clean_ratio"] <= SLEEP_LIMIT < found["tied_ratio"]

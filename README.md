@@ -10,22 +10,23 @@ You need the SKY130 PDK under `$PDK_ROOT`, Python 3.11, KLayout, Magic, Netgen a
 
 | Command | What it does |
 |---|---|
-| `make` | Creates `.venv`, installs the package, builds every cell into `build/gds`, `build/lef` and `build/verilog`, and builds the FET test structures into `build/fet` |
-| `make test` | Runs the unit tests, runs `signoff run` on every configuration in `signoff/`, and prints the open items |
+| `make` | Creates `.venv`, installs the package, builds every cell and the footer's slice into `build/gds`, `build/lef`, `build/verilog` and `build/cells`, and builds the FET test structures into `build/fet` |
+| `make test` | Runs `signoff run` on every configuration in `signoff/`, then the unit tests, some of which read the figures of that run, and prints the open items |
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every figure, cell, fault, study and view of the specification that is not met or built yet.
 
-After you change a generator, `make views` copies the rebuilt LEF and Verilog into `lef/` and `verilog/`, where sign-off holds them equal to a fresh build.
+After you change a generator, `make views` copies the rebuilt LEF, Verilog and slice schematics into `lef/`, `verilog/` and `cells/`, where sign-off holds them equal to a fresh build.
 
 ## Cells
 
-All names carry the prefix `gusset__`. The low-Vt cells use nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35 um, which is the shortest length that the kit's models cover for pfet_01v8_lvt. The always-on cells use the kit's own devices, nfet_01v8 and pfet_01v8_hvt at L = 0.15 um, and are placed in always-on rows on true rails.
+All names carry the prefix `gusset__`. The footer uses nfet_01v8 at L = 0.18 um rather than 0.15 um, for a lower off current at a small cost in on-resistance. The low-Vt cells use nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35 um, which is the shortest length that the kit's models cover for pfet_01v8_lvt. The always-on cells use the kit's own devices, nfet_01v8 and pfet_01v8_hvt at L = 0.15 um, and are placed in always-on rows on true rails.
 
 | Cell | Function | Devices (W in um) | Sites | Area (um2) | Why this size |
 |---|---|---|---|---|---|
 | inv_1 | Y = !A | nfet 0.42, pfet 0.65 | 4 | 5.00 | The nfet is the narrowest the models cover, and the pfet is the tallest single finger that the lvtn keep-out allows |
 | nand2_1 | Y = !(A & B) | nfets 0.50 in series, pfets 0.65 in parallel | 5 | 6.26 | The series nfets are as wide as the channel's poly contacts allow, and the pfets match inv_1 |
 | tap_vgnd | substrate and nwell tie of a footer-gated row | p-tap, n-tap | 1 | 1.25 | One licon column of each tap fits a single site |
+| footer_x8 | VGND = VSS while SLEEP_B is high | 8 fingers of nfet_01v8, 4.59 each, at L = 0.18 um | 12, double height | 30.03 | The fingers run the full height of two rows under the middle rail, and eight of them hold the rated block of 224 inv_1 at 50 mV |
 | clamp0_1 | X = A & !SLEEP, always on | SLEEP inverter nfet 0.42, pfet 0.42; NAND nfets 0.65 in series, pfets 1.00 in parallel; output nfet 0.65, pfet 1.00 | 9 | 11.26 | The output stage matches the kit's X1 drive, and the NAND shares its diffusion and so its widths |
 
 The areas are the `area_um2` figures of `signoff run signoff/gusset.toml`. The kit's sky130_fd_sc_hd__inv_1 and nand2_1 are 3 sites each (3.75 um2), and its sky130_fd_sc_hd__lpflow_inputiso0p_1, which has the clamp's function, is 6 sites (7.51 um2).
@@ -38,6 +39,7 @@ The areas are the `area_um2` figures of `signoff run signoff/gusset.toml`. The k
 | nand2_1 | A, B | Y | VPWR, VGND, VPB, VNB |
 | tap_vgnd | | | VPWR, VGND (met1 rails), VNB (met2, the full cell height) |
 | clamp0_1 | A, SLEEP | X | VPWR, VGND, VPB, VNB |
+| footer_x8 | SLEEP_B | | VGND (both outer met1 rails), VPWR (middle met1 rail), VSS (met2 bars, on no rail) |
 
 Signal pins are on li1. VPWR and VGND are the rails of the row, which in a footer-gated row are the true supply and the virtual ground. tap_vgnd joins the substrate to its VNB pin and never to the VGND rail. Its VNB pin runs on met2 through the whole cell, so a column of taps forms one strap, which the block ties to true ground.
 
@@ -48,6 +50,53 @@ Every low-Vt cell keeps its lvtn 0.38 um inside its sides and its VPWR edge (lvt
 The kit draws hvtp along the whole VPWR edge of each cell, and a low-Vt cell can't. Keep kit cells, kit fill cells included, out of gated row pairs. Where a gated region meets an always-on region, the boundary falls on a VPWR rail whose always-on row is filled from end to end with cells that carry hvtp. If a kit cell and a gusset low-Vt cell sit diagonally across a VPWR rail from another such pair, the two kit cells' hvtp meet at a corner and break hvtp.1. `tests/test_abutment.py` lays the arrangements that a block can hold through the kit's KLayout deck.
 
 An always-on cell draws hvtp from 1.25 um up to its VPWR edge and out to both sides, as the kit's cells do, so it abuts them in an always-on row with no break in hvtp. Its gates are 0.15 um long, so each poly contact sits on a poly pad that encloses it by licon.8. Where a cell's diffusion graph has no single path, as in clamp0_1, each row is cut into segments of separate diffusion at the same places in both rows, difftap.3 apart.
+
+## Footer switch
+
+footer_x8 joins a footer-gated region's virtual ground to true ground while SLEEP_B is high. It is a double-height cell on its own site, gusset_switch (0.46 by 5.44 um, in `lef/gusset_switch.lef`), and stands in a row pair whose lower row is unflipped, so that its outer rails are the two VGND rails and its middle rail is VPWR. Eight nfet_01v8 fingers run the full height of the cell under the middle rail. The cell has no nwell, so its neighbours' nwell ends at its sides, and every nwell segment between footer columns needs a tap_vgnd of its own.
+
+Every source and drain stripe is strapped on met1 with mcons along its length. The straps break under the VPWR rail. The drain straps run onto the VGND rails, and the source straps rise through vias to met2 bars, which form the VSS pin and are joined at both ends and under the middle rail. True ground reaches the footer only on met2, through a strap that the block runs down each footer column, and never on a shared rail. The gates meet in a poly bar along the bottom whose li1 runs up the left side as the SLEEP_B pin. The p-tap on the right side joins the last source stripe, so only true ground ever contacts the substrate.
+
+| Pin | Layer | Use |
+|---|---|---|
+| SLEEP_B | li1 | Switch control, high to connect the virtual ground |
+| VGND | met1, both outer rails | The virtual ground of the rows above and below |
+| VPWR | met1, middle rail | The true supply of the row pair, which only passes through |
+| VSS | met2 | True ground |
+
+### Rated slice and the gated_x8 bench
+
+`gusset/slices.py` builds gusset__slice_footer_x8, the footer's rated block as a real row pair. footer_x8 stands in the middle, 14 chains of 16 inv_1 share the four quarters around it, and a tap_vgnd column stands at both ends of each quarter and after every 6 inv_1. Each stage drives the next over met1, and a met2 strap along the middle rail joins every tap column's VNB to the footer's VSS. The slice is 252.08 by 5.44 um. Sign-off lists it as a block with a schematic that the generator writes from the circuit (`cells/gusset__slice_footer_x8.cdl`) and extracts it flat with wire resistance, as it does the footer. Its Verilog model passes each chain's input to its output while SLEEP_B is high, and sign-off's logic check drives the slice through five input vectors with SLEEP_B high and the virtual ground left to the footer.
+
+`benches/gated_x8.sp` runs the slice with every chain started by one clock edge of 100 ps and every cell toggling once per 10 ns. It reads the virtual ground at the far end of the lower rail, where the rise is highest. It then tries one chain more on the same rail to give the rated count. Where the block itself exceeds 50 mV, it holds chains idle instead, from the count that a bounce in proportion to the chains would allow, until it finds the largest count that holds. The wake run starts from the operating point with the switch off. It counts the whole run as the wake time unless the virtual ground starts at its sleep level and ends below a tenth of the supply. The sleep figures are operating points with SLEEP_B low, averaged over both input states. The kit's figure comes from one sky130_fd_sc_hd__inv_1 in each input state on true rails in the same deck, scaled to 224 cells, because ngspice drops an instance multiplier inside the kit's device subcircuits and 448 idle copies would double the time of every transient. The deck also measures footer_x8 alone, switched on with 50 mV across it and switched off with the full supply across it.
+
+The table gives the figures of `signoff run signoff/gusset.toml` on the extracted slice. The peak ratio is judged at ss only, and the tt and ff values come from the bench's run logs of the same run.
+
+| Figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | Limit |
+|---|---|---|---|---|
+| Bounce of the virtual ground, 14 chains (mV) | 39.97 | 30.26 | 49.06 | at most 50 |
+| Bounce with a 15th chain (mV) | 43.84 | 32.69 | 53.05 | |
+| Peak over average ground current | 10.59 | 6.71 | 15.23 | 10 to 12 at ss |
+| Rated inv_1 cells | at least 240 | at least 240 | 224 | at least 32 |
+| Wake time (ns) | 0.109 | 0.124 | 0.099 | at most 5 |
+| In-rush current (mA) | 4.32 | 2.69 | 6.60 | at most 20 |
+| Sleep current of the slice (nA) | 0.00939 | 0.836 | 0.00091 | |
+| Sleep over switched-on current | 3.4e-5 | 1.1e-3 | 8.3e-6 | at most 0.01 |
+| Sleep over 224 kit inv_1 | 0.052 | 1.15 | 0.0017 | at most 1, a stretch limit |
+
+The bounce binds at ff_n40C_1v95, where a 15th chain would take it past 50 mV, so the rated block is 14 chains, 224 inv_1 for 30.03 um2 of footer. The bench's search stops one chain past the slice, so at tt and ss the rated count is only known to be at least 240. The peak ratio at ss falls short of the sizing rule's 10 and stands in `signoff/pending` with its reason. At ss_100C_1v60 the virtual ground floats to 1.38 V in sleep, and the low-Vt n+ diffusions leak into the grounded substrate as much again as the footer's channel, so the slice draws slightly more than the kit's inverters there.
+
+`tests/test_gated.py` reads the same run and holds two figures to hand calculations from `gusset/handcalc.py`. The bounce at ss is within 30% of the peak ground current times the resistance of the footer's channel, contacts and straps and of the rail to the far end, 28.07 against 30.26 mV. The sleep current is within a factor of 2 of the footer's width times the off current per um of one finger at tt (0.00993 against 0.00939 nA). At ss that figure comes to 0.385 nA, under half the slice's 0.836 nA, because it leaves out the junctions, and the case stands as a strict xfail.
+
+### Planted faults
+
+Each fault is a patch in `tests/faults/` that sign-off applies to a copy of the project, rebuilds and checks. A run of `signoff run signoff/gusset.toml` must see every one fail where the table says.
+
+| Fault | What the patch plants | Must fail |
+|---|---|---|
+| missing_source_contact | No licons in the inner source column 2 of any FET of four or more fingers | LVS of footer_x8 |
+| tap_vnb_on_virtual_rail | An li1 tie from tap_vgnd's p-tap to the VGND rail | LVS of the slice, and footer_x8_sleep_leak |
+| footer_half_fingers | footer_x8 drawn with four fingers | footer_x8_bounce |
 
 ## Output clamp
 
@@ -67,7 +116,7 @@ The limits are 10 nA and 10%. At tt and ff the off pfet_01v8_hvt devices of the 
 
 | Part | Purpose |
 |---|---|
-| `rules/sky130.toml` | Every dimension the generators use, keyed by the kit's rule name, with the deck statement it is read from |
+| `rules/sky130.toml` | Every dimension the generators use, keyed by the kit's rule name, with the deck statement it is read from, and the sheet and contact resistances of Magic's extraction |
 | `rules/model_bins.toml` | The model bins of each FET, written by `tools/model_bins.py` from the kit's models |
 | `gusset/rules.py` | Reads both tables and refuses a missing file, rule or value |
 | `gusset/primitives/fet.py` | A fingered FET of any of the five devices, which refuses a size that breaks a width rule or lies outside the model bins |
@@ -75,7 +124,9 @@ The limits are 10 nA and 10%. At tt and ff the off pfet_01v8_hvt devices of the 
 | `gusset/route.py` | The channel router: left-edge track assignment with vertical constraints, and met1 hops where two nets cross |
 | `gusset/cell.py`, `gusset/cells/` | The row frame, the logic cell frame (`logic.py`) with its low-Vt and always-on forms, and one module per cell family |
 | `gusset/views/` | LEF and Verilog writers |
+| `gusset/slices.py` | The rated slices of the switches, with their layout, LEF and schematic |
 | `gusset/matrix.py` | The FET test structures that `python -m gusset fets` writes to `build/fet` |
+| `gusset/handcalc.py` | The footer's hand resistance and off current, from its drawing, one-device runs and the sheet and contact resistances of the rule table |
 | `gusset/spice.py`, `gusset/kit.py` | Run the project's own ngspice decks on the kit's models, read their figures and sign-off's `spec/values.csv`, and find the kit's files |
 | `cells/*.cdl` | Schematics, written from the circuit and never from the layout |
 | `benches/` | The testbenches that sign-off runs on extracted netlists |
@@ -83,7 +134,7 @@ The limits are 10 nA and 10%. At tt and ff the off pfet_01v8_hvt devices of the 
 | `signoff/fet.toml` | The sign-off configuration of the FET test structures, with their schematics in `tests/cases/fet` |
 | `tests/faults/` | Deliberate test bugs, each a patch that sign-off plants in a copy of the project and must catch |
 
-`python -m gusset build` writes the layout, LEF and Verilog of every cell. Each simulation that sign-off runs sets gmin and abstol to 1e-15, because ngspice's default gmin adds more current to a reverse-biased junction than the sleep currents that the library is judged on.
+`python -m gusset build` writes the layout, LEF and Verilog of every cell, the switch site's LEF, and each slice's layout, LEF and schematic. Each simulation that sign-off runs sets gmin and abstol to 1e-15, because ngspice's default gmin adds more current to a reverse-biased junction than the sleep currents that the library is judged on.
 
 ## FET test structures
 
