@@ -125,8 +125,8 @@ print bounce_mv peak_ratio ground_peak_ma ground_mean_ua
 set bounce = $&vgnd_max
 
 * Try one chain more. Where the block itself bounces past 50 mV, start from the count that a bounce in
-* proportion to the chains would allow, step up while the bounce holds and halve the span when it fails,
-* until a count that holds and one that fails are neighbours.
+* proportion to the chains would allow and step up while the bounce holds. From the first count that fails,
+* halve the span between a count that holds and one that fails until the two are neighbours.
 let rated = 0
 if $bounce < 0.05
   alter rprobe resistance = 1e-3
@@ -153,6 +153,7 @@ else
   set trial = "$&guess"
   set holds = 0
   set fails = $&chains
+  set halving = 0
   while $fails - $holds > 1
     let index = 0
     foreach source va0 va1 va2 va3 va4 va5 va6 va7 va8 va9 va10 va11 va12 va13
@@ -169,10 +170,14 @@ else
     print trial_mv
     if trial_max < 0.05
       set holds = $trial
-      let trial = $trial + 1
     else
       set fails = $trial
+      set halving = 1
+    end
+    if $halving > 0
       let trial = floor(($holds + $fails) / 2)
+    else
+      let trial = $holds + 1
     end
     set trial = "$&trial"
   end

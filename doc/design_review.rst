@@ -40,11 +40,17 @@ Findings of the design review
        operating points with SLEEP_B low, as the mean of both input states,
        beside the kit's sky130_fd_sc_hd__inv_1 on true rails in the same
        deck, scaled to the slice's 224 cells. In
-       ``signoff run signoff/gusset.toml`` gating_ratio was 3.4e-5 at tt,
+       ``signoff run signoff/gusset.toml`` the slice drew 0.00939, 0.836 and
+       0.00091 nA in sleep at tt, ss and ff, and gating_ratio was 3.4e-5 at tt,
        1.1e-3 at ss and 8.3e-6 at ff, within its limit of 0.01. kit_ratio was
        0.052, 1.15 and 0.0017, so the stretch limit misses at ss only, where
-       the virtual ground floats to 1.38 V. The fault
-       ``tap_vnb_on_virtual_rail_sleep`` must fail footer_x8_sleep_leak.
+       the virtual ground floats to 1.38 V. Under the fault
+       ``tap_vnb_on_virtual_rail_sleep`` signoff refuses to extract the
+       slice, whose VGND and VSS ports then share the substrate's net, so
+       the row gets no value and the fault stands as a 'tool:' row in
+       ``signoff/pending``. ``tests/test_gated.py`` ties VGND to VSS on the
+       clean extracted slice instead, and reads gating_ratio 1.0 against
+       3.4e-5 untied at tt.
    * - **R2** Sleep figures swamped by gmin
      - Serious
      - ngspice's default gmin adds about 1.8 pA to every reverse-biased
@@ -92,9 +98,11 @@ Findings of the design review
        extracted slice of 14 chains, tries a 15th chain on the same rail, and
        takes chains away where the block itself passes 50 mV. In
        ``signoff run signoff/gusset.toml`` the bounce was 39.97, 30.26 and
-       49.06 mV at tt, ss and ff, and 53.05 mV at ff with a 15th chain, so
+       49.06 mV at tt, ss and ff, and 52.88 mV at ff with a 15th chain, so
        the rated block is 224 inv_1 and ff_n40C_1v95 binds. The fault
-       ``footer_half_fingers`` must fail footer_x8_bounce. peak_ratio read
+       ``footer_half_fingers`` is caught: with four fingers the same block
+       bounced 81.2, 53.4 and 68.7 mV at tt, ss and ff, and the bench rated
+       the footer at 128 cells. peak_ratio read
        6.71 at ss (10.59 at tt, 15.23 at ff), short of 10, and stays open as
        ``gusset:spec:footer_x8_peak_ratio`` (finding F1 below).
    * - **R4** lvtn against the kit's hvtp
@@ -139,9 +147,9 @@ Findings of the design review
      - ``gusset/slices.py`` builds gusset__slice_footer_x8, and
        ``signoff/gusset.toml`` lists it as a block with ``parasitics = "rc"``
        and a schematic written from the circuit. The faults
-       ``tap_vnb_on_virtual_rail`` (LVS of the slice) and
-       ``tap_vnb_on_virtual_rail_sleep`` (footer_x8_sleep_leak) plant the
-       tie. tap_vgnd's p-tap reaches only its VNB pin on met2, and
+       ``tap_vnb_on_virtual_rail`` (LVS of the slice, caught) and
+       ``tap_vnb_on_virtual_rail_sleep`` (footer_x8_sleep_leak, out of
+       signoff's reach as R1 says) plant the tie. tap_vgnd's p-tap reaches only its VNB pin on met2, and
        ``tests/test_cells.py`` walks the tap's connectivity and checks that
        it never reaches the VGND rail.
    * - **R7** Widths outside the model bins
@@ -262,7 +270,9 @@ the part and its tests.
      - ``benches/gated_x8.sp`` starts its wake run from the operating point
        with the switch off, where the virtual ground sits at 1.61, 1.38 and
        1.73 V at tt, ss and ff. It reports the whole run as the wake time
-       unless the rail ends below a tenth of the supply. The footer_x16 and
+       unless the rail starts at its sleep level and ends below a tenth of
+       the supply. In ``signoff run signoff/gusset.toml`` footer_x8 woke in
+       0.109, 0.124 and 0.099 ns at tt, ss and ff, against 5 ns. The footer_x16 and
        header_x8 benches stay open under ``gusset:spec:footer_x16_*`` and
        ``gusset:spec:header_x8_*``.
    * - Tap columns without a true-ground strap

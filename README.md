@@ -70,12 +70,12 @@ Every source and drain stripe is strapped on met1 with mcons along its length. T
 
 `benches/gated_x8.sp` runs the slice with every chain started by one clock edge of 100 ps and every cell toggling once per 10 ns. It reads the virtual ground at the far end of the lower rail, where the rise is highest. It then tries one chain more on the same rail to give the rated count. Where the block itself exceeds 50 mV, it holds chains idle instead, from the count that a bounce in proportion to the chains would allow, until it finds the largest count that holds. The wake run starts from the operating point with the switch off. It counts the whole run as the wake time unless the virtual ground starts at its sleep level and ends below a tenth of the supply. The sleep figures are operating points with SLEEP_B low, averaged over both input states. The kit's figure comes from one sky130_fd_sc_hd__inv_1 in each input state on true rails in the same deck, scaled to 224 cells, because ngspice drops an instance multiplier inside the kit's device subcircuits and 448 idle copies would double the time of every transient. The deck also measures footer_x8 alone, switched on with 50 mV across it and switched off with the full supply across it.
 
-The table gives the figures of `signoff run signoff/gusset.toml` on the extracted slice. The peak ratio is judged at ss only, and the tt and ff values come from the bench's run logs of the same run.
+The table gives the figures of `signoff run signoff/gusset.toml` on the extracted slice. The peak ratio is judged at ss only. Its tt and ff values, the bounce with a 15th chain and the figures of footer_x8 alone come from the bench's run logs of the same run.
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | Limit |
 |---|---|---|---|---|
 | Bounce of the virtual ground, 14 chains (mV) | 39.97 | 30.26 | 49.06 | at most 50 |
-| Bounce with a 15th chain (mV) | 43.84 | 32.69 | 53.05 | |
+| Bounce with a 15th chain (mV) | 43.84 | 32.69 | 52.88 | |
 | Peak over average ground current | 10.59 | 6.71 | 15.23 | 10 to 12 at ss |
 | Rated inv_1 cells | at least 240 | at least 240 | 224 | at least 32 |
 | Wake time (ns) | 0.109 | 0.124 | 0.099 | at most 5 |
@@ -83,6 +83,8 @@ The table gives the figures of `signoff run signoff/gusset.toml` on the extracte
 | Sleep current of the slice (nA) | 0.00939 | 0.836 | 0.00091 | |
 | Sleep over switched-on current | 3.4e-5 | 1.1e-3 | 8.3e-6 | at most 0.01 |
 | Sleep over 224 kit inv_1 | 0.052 | 1.15 | 0.0017 | at most 1, a stretch limit |
+| footer_x8 alone, on-resistance with 50 mV across it (ohm) | 37.4 | 51.2 | 28.7 | |
+| footer_x8 alone, off current with the full supply across it (pA) | 9.85 | 402 | 0.095 | |
 
 The bounce binds at ff_n40C_1v95, where a 15th chain would take it past 50 mV, so the rated block is 14 chains, 224 inv_1 for 30.03 um2 of footer. The bench's search stops one chain past the slice, so at tt and ss the rated count is only known to be at least 240. The peak ratio at ss falls short of the sizing rule's 10 and stands in `signoff/pending` with its reason. At ss_100C_1v60 the virtual ground floats to 1.38 V in sleep, and the low-Vt n+ diffusions leak into the grounded substrate as much again as the footer's channel, so the slice draws slightly more than the kit's inverters there.
 
@@ -97,6 +99,8 @@ Each fault is a patch in `tests/faults/` that sign-off applies to a copy of the 
 | missing_source_contact | No licons in the inner source column 2 of any FET of four or more fingers | LVS of footer_x8 |
 | tap_vnb_on_virtual_rail | An li1 tie from tap_vgnd's p-tap to the VGND rail | LVS of the slice, and footer_x8_sleep_leak |
 | footer_half_fingers | footer_x8 drawn with four fingers | footer_x8_bounce |
+
+The tap fault's second entry is not caught. The tie joins the slice's VGND and VSS ports on the substrate's net, and signoff then refuses to extract the slice, so footer_x8_sleep_leak gets no value. `signoff/pending` lists it as a 'tool:' row, and `tests/test_gated.py` stands in. It ties VGND to VSS on the clean extracted slice and reads gating_ratio 1.0, against 3.4e-5 without the tie, at tt.
 
 ## Output clamp
 
