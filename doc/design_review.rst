@@ -195,7 +195,9 @@ Findings of the design review
        the sheet and contact resistances in ``rules/sky130.toml``. The hand
        figure is 0.5617 mA times 49.97 ohm, 28.07 mV, against 30.26 mV
        extracted, a ratio of 0.928. The channel is 37.3 ohm of that, the
-       licons 6.7 ohm and the rail 4.6 ohm. Sign-off extracts every corner
+       licons 6.7 ohm and the rail 4.6 ohm. Without the rail the hand parts
+       come to 0.859 and 0.887 of the footer's own resistance that the bench
+       reads at tt and ss, 37.44 and 51.17 ohm. Sign-off extracts every corner
        with the kit's nominal wire and contact resistance, which
        ``tests/test_gated.py`` checks.
    * - **R9** CI budget short of two configurations

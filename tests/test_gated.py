@@ -99,6 +99,20 @@ def test_bounce_against_hand_resistance(tmp_path):
     assert abs(ratio - 1) <= BOUNCE_SPREAD
 
 
+@pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "ss_100C_1v60"])
+def test_footer_resistance_against_hand_parts(tmp_path, corner_name):
+    """footer_x8 alone with 50 mV across it, in the bench, against the hand parts of the footer without the rail."""
+    variant = handcalc.extraction_variant(signoff_file(EXTRACTION))
+    measured = bench_figure(corner_name, "footer_ron_ohm")
+    parts = handcalc.footer_resistance(footer_x8(), build_slice(), corner_name, tmp_path, variant)
+    parts.pop("VGND rail")
+    hand = sum(parts.values())
+    ratio = hand / measured
+    print(f"{corner_name}: hand {hand:.2f} ohm ({parts['channel']:.2f} of it channel), "
+          f"footer_ron_ohm {measured:.2f} ohm, ratio {ratio:.3f}")
+    assert abs(ratio - 1) <= BOUNCE_SPREAD
+
+
 @pytest.mark.parametrize("corner_name", [
     "tt_025C_1v80",
     pytest.param("ss_100C_1v60", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(

@@ -88,7 +88,7 @@ The table gives the figures of `signoff run signoff/gusset.toml` on the extracte
 
 The bounce binds at ff_n40C_1v95, where a 15th chain would take it past 50 mV, so the rated block is 14 chains, 224 inv_1 for 30.03 um2 of footer. The bench's search stops one chain past the slice, so at tt and ss the rated count is only known to be at least 240. The peak ratio at ss falls short of the sizing rule's 10 and stands in `signoff/pending` with its reason. At ss_100C_1v60 the virtual ground floats to 1.38 V in sleep, and the low-Vt n+ diffusions leak into the grounded substrate as much again as the footer's channel, so the slice draws slightly more than the kit's inverters there.
 
-`tests/test_gated.py` reads the same run and holds two figures to hand calculations from `gusset/handcalc.py`. The bounce at ss is within 30% of the peak ground current times the resistance of the footer's channel, contacts and straps and of the rail to the far end, 28.07 against 30.26 mV. The sleep current is within a factor of 2 of the footer's width times the off current per um of one finger at tt (0.00993 against 0.00939 nA). At ss that figure comes to 0.385 nA, under half the slice's 0.836 nA, because it leaves out the junctions, and the case stands as a strict xfail.
+`tests/test_gated.py` reads the same run and holds three figures to hand calculations from `gusset/handcalc.py`. The bounce at ss is within 30% of the peak ground current times the resistance of the footer's channel, contacts and straps and of the rail to the far end, 28.07 against 30.26 mV. The footer alone is within 30% of the same parts without the rail, 32.15 against 37.44 ohm at tt and 45.40 against 51.17 ohm at ss. The sleep current is within a factor of 2 of the footer's width times the off current per um of one finger at tt (0.00993 against 0.00939 nA). At ss that figure comes to 0.385 nA, under half the slice's 0.836 nA, because it leaves out the junctions, and the case stands as a strict xfail.
 
 ### Planted faults
 
