@@ -242,6 +242,7 @@ def made_up_slice(footer_x, chains=4, rail=Box(0, -240, 20000, 240), layer="met1
     result = Slice("slice_made_up", "made_up_switch", chains)
     result.placements.append(Placement("made_up_switch", footer_x, 0, False))
     result.ports["VGND"] = [(layer, rail)]
+    result.vgnd_label = (rail.left + 230, 0)
     return result
 
 
