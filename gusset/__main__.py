@@ -39,7 +39,7 @@ def build(folder, names):
 
 
 def build_slices(folder, switches):
-    """Write each rated slice's GDS, LEF and schematic under folder."""
+    """Write each rated slice's GDS, LEF, schematic and Verilog under folder."""
     table = rule_table.load()
     (folder / "cells").mkdir(parents=True, exist_ok=True)
     for switch in switches:
@@ -66,7 +66,7 @@ def build_fets(folder, names):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gusset", description="Generate the gusset cell library.")
     commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("build", help="write build/gds, build/lef and build/verilog")
+    command = commands.add_parser("build", help="write build/gds, build/lef, build/verilog and build/cells")
     command.add_argument("cells", nargs="*", help="cells to build (default: all)")
     command.add_argument("--out", default="build", help="output folder")
     command = commands.add_parser("fets", help="write the FET test cells to build/fet")
