@@ -5,7 +5,11 @@ VENV := .venv
 BIN := $(VENV)/bin
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all library views test clean
+# Kit cells that the characteriser is held to, and the kit netlist that holds them
+KITREF_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
+KIT_NETLIST := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.PHONY: all library views datasheets test clean
 
 all: library
 
@@ -15,15 +19,24 @@ $(BIN)/python: pyproject.toml
 	$(BIN)/pip install --quiet --no-cache-dir -e '.[test]'
 	touch $@
 
+# Build the cells, extract and characterise them, and characterise the kit's reference cells the same way
 library: $(BIN)/python
 	$(BIN)/python -m gusset build
 	$(BIN)/python -m gusset fets
+	$(BIN)/python -m gusset characterise --extract signoff/gusset.toml
+	$(BIN)/python -m gusset characterise $(KITREF_CELLS) --config signoff/kitref.toml --netlist $(KIT_NETLIST) \
+		--prefix kitref --out build/kitref --runs build/characterise/kitref
 
 # Refresh the committed abstracts and models from a build
 views: library
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/cells/*.cdl cells/
+
+# Write the datasheets from the committed Liberty and the last sign-off run
+datasheets: $(BIN)/python
+	$(BIN)/python -m gusset datasheets
 
 # Sign off every configuration, then run the unit tests, which read some figures of those runs, and list what
 # is still open

@@ -209,10 +209,10 @@ Findings of the design review
        down to two kit cells at tt and ss, and every landing times CI on two
        cores.
      - ``.ci/run`` runs the README's test command, ``make test``, which runs
-       every sign-off configuration present, ``signoff/fet.toml`` among
-       them. ``signoff/kitref.toml`` comes with the characteriser, under
-       ``check:kitref``. Each landing's closing note gives the measured CI
-       time.
+       every sign-off configuration present, ``signoff/fet.toml`` and
+       ``signoff/kitref.toml`` among them. ``make`` characterises
+       sky130_fd_sc_hd__inv_1 and nand2_1 at tt and ss for the kit reference
+       check. Each landing's closing note gives the measured CI time.
    * - **R10** Footer finger beside a middle nwell
      - Minor
      - With the middle nwell kept, difftap.9 leaves at most 0.73 um of finger
@@ -379,3 +379,52 @@ findings.
        taps, a footer beside a footer and footers stacked across a rail
        through the kit's KLayout deck.
 
+Findings from characterisation
+------------------------------
+
+Building the characteriser brought two more findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 28 26 24
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - **C1** One run for each cell and corner
+     - Minor
+     - The plan runs every table point of a cell at a corner in one ngspice
+       process. The time step that the fastest edge needs, 5 ps or less, then
+       holds for every copy over the window that the slowest point needs to
+       settle, up to 60 ns at ss. clamp0_1's 98 copies took 7 minutes at tt
+       at a 1 ps step. Loading the models takes about 0.3 s here, in a
+       deck of the combined models and one inv_1 at its operating point,
+       not the 7 s that the plan allowed for, so more runs cost little.
+     - Each run holds one input transition and a group of its loads, with
+       every arc and side state side by side. The nearest kit cell's tables
+       at the same corner size its window and step, and a run whose outputs
+       have not settled, or whose fastest edge spans fewer than four steps,
+       is made again. The three corners of the five cells take about 150 s
+       of processor time.
+     - ``tests/test_characterise.py`` (groups, windows, steps and the
+       repeat conditions), and the arcs check of
+       ``signoff run signoff/gusset.toml``, which simulates the tables again.
+   * - **C2** The kit's ss tables against its combined models
+     - Minor
+     - The kit reference check compares the characteriser's tables of
+       sky130_fd_sc_hd__inv_1 and nand2_1 with the kit's. On the netlists
+       that ``signoff extract`` writes with capacitance, the median
+       difference is 9.1% at tt and 16.7% at ss, against sign-off's bar of
+       10% for extracted netlists. At ss the kit's tables are about 20%
+       slower on falling outputs and faster on rising ones than ngspice on
+       the combined models, while the arcs check of the same run agrees with
+       the characterised ss tables within 0.5%.
+     - None in the characteriser. ``signoff/kitref.toml`` compares on the
+       kit's own SPICE netlists, the default of a configuration of kind
+       models, whose bar is 25%. The median there is 8.9% at tt and 18.7% at
+       ss.
+     - ``signoff run signoff/kitref.toml`` in CI. The extracted figures come
+       from a run of a copy of that configuration with
+       ``parasitics = "c"``.

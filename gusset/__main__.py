@@ -1,23 +1,31 @@
 """gusset command line"""
 
 import argparse
+import os
+import subprocess
 import sys
 from pathlib import Path
 
 import gdstk
 
-from . import matrix, slices
+from . import liberty, matrix, slices
 from . import rules as rule_table
 from .cells import CELLS
 from .cells.switches import SwitchCell
 from .drawing import nm
 from .views.lef import write_lef, write_site
-from .views.verilog import write_verilog
+from .views.verilog import SpecifyError, path_delays, write_verilog
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# The typical Liberty, whose delays the Verilog models carry
+TYPICAL_LIBERTY = Path("lib/gusset__tt_025C_1v80.lib")
 
 
 def build(folder, names):
     """Write each cell's GDS, LEF and Verilog under folder."""
     table = rule_table.load()
+    typical = liberty.read(ROOT / TYPICAL_LIBERTY) if any(CELLS[name].functions for name in names) else None
     for kind in ("gds", "lef", "verilog"):
         (folder / kind).mkdir(parents=True, exist_ok=True)
 
@@ -33,7 +41,10 @@ def build(folder, names):
         library.write_gds(folder / "gds" / f"{name}.gds")
         (folder / "lef" / f"{name}.lef").write_text(write_lef(cell.abstract(), cell.antenna))
         supplies = [pin.name for pin in sorted(cell.pins, key=lambda pin: pin.name) if pin.use in ("POWER", "GROUND")]
-        text = write_verilog(name, list(entry.functions), list(entry.inputs), supplies, entry.functions, entry.power_model)
+        paths, slew, load = path_delays(typical, name, list(entry.functions)) if entry.functions else ([], 0, 0)
+        source = f"{TYPICAL_LIBERTY} at {slew * 1000:.3g} ps and {load * 1000:.3g} fF"
+        text = write_verilog(name, list(entry.functions), list(entry.inputs), supplies, entry.functions,
+                             entry.power_model, paths=paths, source=source)
         (folder / "verilog" / f"{name}.v").write_text(text)
         print(f"built {name}: {cell.width / 1000:g} by {cell.height / 1000:g} um")
 
@@ -63,6 +74,28 @@ def build_fets(folder, names):
         print(f"built {name}: {cell.device}, {cell.fingers} x W = {cell.width:g} um, L = {cell.length:g} um")
 
 
+def extract(config, names):
+    """Have sign-off extract each cell to build/extracted, which the characteriser simulates."""
+    for name in names:
+        finished = subprocess.run(["signoff", "extract", config, name], capture_output=True, text=True)
+        if finished.returncode != 0:
+            raise SystemExit(f"signoff extract {config} {name} failed:\n{finished.stdout}{finished.stderr}")
+        print(finished.stdout.strip(), flush=True)
+
+
+def characterise(arguments):
+    """Extract, characterise and write one Liberty file per corner."""
+    from .characterise import library, run
+
+    names = arguments.cells or list(CELLS)
+    if arguments.extract:
+        extract(arguments.extract, names)
+    jobs = arguments.jobs or run.workers()
+    print(f"characterising {len(names)} cells with {jobs} runs at once", flush=True)
+    library.characterise_library(arguments.prefix, names, arguments.config, arguments.extracted, arguments.runs,
+                                 arguments.out, jobs, arguments.corners, arguments.netlist)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gusset", description="Generate the gusset cell library.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -72,7 +105,38 @@ def main(argv=None):
     command = commands.add_parser("fets", help="write the FET test cells to build/fet")
     command.add_argument("cells", nargs="*", help="test cells to build (default: all)")
     command.add_argument("--out", default="build/fet", help="output folder")
+    command = commands.add_parser("characterise", help="simulate extracted cells and write Liberty to build/lib")
+    command.add_argument("cells", nargs="*", help="cells to characterise (default: every library cell)")
+    command.add_argument("--config", default="signoff/gusset.limits.toml", help="file whose corners to take")
+    command.add_argument("--corners", nargs="*", help="corner names (default: all of the file)")
+    command.add_argument("--extract", metavar="CONFIG", help="run `signoff extract CONFIG CELL` for each cell first")
+    command.add_argument("--extracted", default="build/extracted", help="folder of the extracted netlists")
+    command.add_argument("--netlist", help="one file that holds every cell's subcircuit, in place of --extracted")
+    command.add_argument("--prefix", default="gusset", help="library name before the corner")
+    command.add_argument("--runs", default="build/characterise", help="folder of the ngspice runs")
+    command.add_argument("--out", default="build/lib", help="output folder")
+    command.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: the usable cores)")
+    commands.add_parser("datasheets", help="write doc/datasheets from lib/ and build/signoff/gusset/report.json")
     arguments = parser.parse_args(argv)
+
+    # Write the datasheets
+    if arguments.command == "datasheets":
+        from .views.datasheet import DatasheetError, write_library_datasheets
+
+        # Work from the project's root, so that each page names its sources by relative paths
+        os.chdir(ROOT)
+        try:
+            written = write_library_datasheets(Path("."))
+        except DatasheetError as error:
+            raise SystemExit(f"python -m gusset datasheets: {error}") from None
+        for path in written:
+            print(f"wrote {path}")
+        return 0
+
+    # Characterise
+    if arguments.command == "characterise":
+        characterise(arguments)
+        return 0
 
     # Build the FET test cells
     if arguments.command == "fets":
@@ -88,7 +152,10 @@ def main(argv=None):
     unknown = [name for name in names if name not in CELLS]
     if unknown:
         parser.error(f"unknown cells: {' '.join(unknown)}")
-    build(Path(arguments.out), names)
+    try:
+        build(Path(arguments.out), names)
+    except (SpecifyError, liberty.LibertyError) as error:
+        raise SystemExit(f"python -m gusset build: {error}") from None
     build_slices(Path(arguments.out), [name for name in slices.RATED_CHAINS if name in names])
     return 0
 

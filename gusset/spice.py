@@ -73,18 +73,26 @@ def run(deck: str, folder: str | Path, corner: str = "tt", temp: float = 25, par
     The deck's first line is its title, and the models, temperature, options and parameters go in
     below it. The run fails on a missing ngspice, a non-zero exit, a time-out or a line of trouble.
     """
-    executable = shutil.which("ngspice")
-    if executable is None:
-        raise SpiceError("ngspice is not on the PATH")
     title, _, body = deck.partition("\n")
     if not title.strip():
         raise SpiceError("the deck has no title line")
+    return execute(title + "\n" + header(corner, temp, params, options) + body, folder, timeout)
+
+
+def execute(deck: str, folder: str | Path, timeout: float = TIMEOUT_SECONDS) -> str:
+    """Run a whole deck in batch mode in its own folder, and return what ngspice printed.
+
+    The run fails on a missing ngspice, a non-zero exit, a time-out or a line of trouble.
+    """
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise SpiceError("ngspice is not on the PATH")
 
     # Write the deck, its settings and its log in the run folder
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(title + "\n" + header(corner, temp, params, options) + body)
+    (folder / "run.sp").write_text(deck)
 
     # Run it
     try:

@@ -17,13 +17,16 @@ class Entry:
     always_on: bool = False  # placed in always-on rows on true rails, never in a gated row
     switch: bool = False  # a double-height power switch on the gusset_switch site
     power_model: tuple = ()  # Verilog lines that model the cell's rails under USE_POWER_PINS
+    isolation: str = ""  # the enable pin of an isolation cell
+    kit_peer: str = ""  # the nearest sky130_fd_sc_hd cell, for datasheets; empty where the kit has none
 
 
 CELLS = {
-    "gusset__inv_1": Entry(inv_1, {"Y": "!A"}, ("A",)),
-    "gusset__nand2_1": Entry(nand2_1, {"Y": "!(A & B)"}, ("A", "B")),
-    "gusset__tap_vgnd": Entry(tap_vgnd, {}),
-    "gusset__clamp0_1": Entry(clamp0_1, {"X": "A & !SLEEP"}, ("A", "SLEEP"), always_on=True),
+    "gusset__inv_1": Entry(inv_1, {"Y": "!A"}, ("A",), kit_peer="sky130_fd_sc_hd__inv_1"),
+    "gusset__nand2_1": Entry(nand2_1, {"Y": "!(A & B)"}, ("A", "B"), kit_peer="sky130_fd_sc_hd__nand2_1"),
+    "gusset__tap_vgnd": Entry(tap_vgnd, {}, kit_peer="sky130_fd_sc_hd__tapvgnd_1"),
+    "gusset__clamp0_1": Entry(clamp0_1, {"X": "A & !SLEEP"}, ("A", "SLEEP"), always_on=True, isolation="SLEEP",
+                              kit_peer="sky130_fd_sc_hd__lpflow_inputiso0p_1"),
     "gusset__footer_x8": Entry(footer_x8, {}, ("SLEEP_B",), switch=True,
                                power_model=("bufif1 switch (VGND, VSS, SLEEP_B);",)),
 }

@@ -1,0 +1,218 @@
+"""Liberty reader, writer and the Verilog delays taken from it"""
+
+from pathlib import Path
+
+import pytest
+
+from gusset import liberty
+from gusset.cells import CELLS
+from gusset.characterise import logic
+from gusset.views import verilog
+from gusset.views.liberty import write_liberty
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNER = {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}
+
+TEXT = r"""
+library ("small") {
+    /* a comment */
+    time_unit : "1ns";
+    capacitive_load_unit(1.0, "pf");
+    cell ("c1") {
+        area : 3.0/*drawn*/;
+        pin ("Y") {
+            function : "(!A)";
+            timing () {
+                related_pin : "A";
+                cell_rise ("t") {
+                    index_1("0.1, 0.2");
+                    index_2("1, 2, 4");
+                    values("1, 2, 4", \
+                           "3, 4, 6");
+                }
+                one ("t") {
+                    index_1("1, 2");
+                    values("10, 20");
+                }
+            }
+        }
+    }
+}
+"""
+
+
+# Reader
+
+def test_parse_groups_attributes_and_tables():
+    print("a small library")
+    top = liberty.parse(TEXT)
+    assert top.kind == "library" and top.name == "small"
+    assert top.attribute("time_unit") == "1ns"
+    assert top.complex["capacitive_load_unit"] == [["1.0", "pf"]]
+    cell = top.cell("c1")
+    assert cell.number("area") == 3.0
+    table = liberty.table(cell.pin("Y").one("timing").one("cell_rise"))
+    assert table.index_2 == (1.0, 2.0, 4.0)
+    assert table.at(0.1, 1) == 1 and table.at(0.2, 4) == 6
+    assert table.at(0.15, 3) == pytest.approx(0.5 * (3 + 5))
+    assert liberty.table(cell.pin("Y").one("timing").one("one")).at(1.25) == pytest.approx(12.5)
+
+
+def test_table_lookup_just_past_the_grid_fails():
+    table = liberty.table(liberty.parse(TEXT).cell("c1").pin("Y").one("timing").one("cell_rise"))
+    assert table.at(0.2, 4.0) == 6
+    with pytest.raises(liberty.LibertyError, match="outside"):
+        table.at(0.2001, 4.0)
+    with pytest.raises(liberty.LibertyError, match="outside"):
+        table.at(0.1, 0.999)
+    with pytest.raises(liberty.LibertyError, match="two indexes"):
+        table.at(0.1)
+
+
+def test_table_refuses_bad_shapes():
+    for text in ('t () { index_1("1, 2"); index_2("1"); values("1", "2", "3"); }',
+                 't () { index_1("2, 1"); values("1, 2"); }',
+                 't () { index_1("1, x"); values("1, 2"); }',
+                 't () { index_1("1, 2"); }'):
+        group = liberty.parse(f"library (x) {{ {text} }}").one("t")
+        with pytest.raises(liberty.LibertyError):
+            liberty.table(group).at(1.5, 1.0)
+
+
+@pytest.mark.parametrize("text", ["", "library (x) {", "library (x) { a : 1; } }", 'library (x) { b ( "1" }',
+                                  "library (x) { ` }"])
+def test_parse_refuses_garbled_text(text):
+    with pytest.raises(liberty.LibertyError):
+        liberty.parse(text)
+
+
+def test_read_refuses_a_missing_file(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="not there"):
+        liberty.read(tmp_path / "none.lib")
+
+
+def test_lookups_refuse_missing_or_repeated_groups():
+    top = liberty.parse('library (x) { cell (a) { } cell (a) { } cell (b) { n : "x"; } }')
+    with pytest.raises(liberty.LibertyError, match="2 groups"):
+        top.cell("a")
+    with pytest.raises(liberty.LibertyError, match="0 groups"):
+        top.cell("c")
+    with pytest.raises(liberty.LibertyError, match="not a number"):
+        top.cell("b").number("n")
+    with pytest.raises(liberty.LibertyError, match="no attribute"):
+        top.cell("b").attribute("m")
+
+
+# Writer
+
+def result(arcs, capacitance, leakage=()):
+    grid = [[0.01, 0.02], [0.03, 0.04]]
+    tables = [{"pin": arc.pin, "output": arc.output, "sense": arc.sense,
+               "rise": {"delay": grid, "slew": grid, "energy": grid},
+               "fall": {"delay": [[2 * value for value in row] for row in grid], "slew": grid, "energy": grid}}
+              for arc in arcs]
+    return {"arcs": tables, "capacitance": capacitance, "leakage": list(leakage), "index_1": [0.01, 0.1],
+            "index_2": [0.001, 0.01]}
+
+
+def library_text():
+    clamp = CELLS["gusset__clamp0_1"]
+    footer = CELLS["gusset__footer_x8"]
+    items = [
+        {"name": "gusset__clamp0_1", "entry": clamp, "area": 7.5, "supplies": ["VGND", "VNB", "VPB", "VPWR"],
+         "result": result(logic.arcs(clamp.functions, list(clamp.inputs)),
+                          {"A": {"rise": 0.002, "fall": 0.0022}, "SLEEP": {"rise": 0.001, "fall": 0.001}},
+                          [{"when": "!A&!SLEEP", "power": 0.5}, {"when": "A&SLEEP", "power": 1.5}])},
+        {"name": "gusset__footer_x8", "entry": footer, "area": 30.0, "supplies": ["VGND", "VPWR", "VSS"],
+         "result": result([], {"SLEEP_B": {"rise": 0.05, "fall": 0.06}})},
+        {"name": "gusset__tap_vgnd", "entry": CELLS["gusset__tap_vgnd"], "area": 2.5,
+         "supplies": ["VGND", "VNB", "VPWR"], "result": None},
+    ]
+    return write_liberty("gusset__tt_025C_1v80", CORNER, items, "a test")
+
+
+def test_written_library_reads_back():
+    print("the clamp, the footer and the tap written and read back")
+    top = liberty.parse(library_text())
+    clamp = top.cell("gusset__clamp0_1")
+    assert clamp.attribute("is_isolation_cell") == "true"
+    assert clamp.pin("SLEEP").attribute("isolation_cell_enable_pin") == "true"
+    assert clamp.pin("A").attribute("isolation_cell_data_pin") == "true"
+    assert clamp.pin("A").number("capacitance") == pytest.approx(0.0021)
+    assert clamp.number("cell_leakage_power") == pytest.approx(1.0)
+    timing = {group.attribute("related_pin"): group for group in clamp.pin("X").find("timing")}
+    assert timing["A"].attribute("timing_sense") == "positive_unate"
+    assert timing["SLEEP"].attribute("timing_sense") == "negative_unate"
+    assert liberty.table(timing["A"].one("cell_fall")).at(0.1, 0.01) == pytest.approx(0.08)
+    assert liberty.table(timing["A"].one("cell_rise")).at(0.1, 0.01) == pytest.approx(0.04)
+    assert top.attribute("default_max_transition") == "0.1000000000"
+
+
+def test_written_switch_states_its_rails():
+    footer = liberty.parse(library_text()).cell("gusset__footer_x8")
+    assert footer.attribute("switch_cell_type") == "coarse_grain"
+    virtual = footer.one("pg_pin", "VGND")
+    assert virtual.attribute("pg_type") == "internal_ground"
+    assert virtual.attribute("switch_function") == "!SLEEP_B"
+    assert virtual.attribute("pg_function") == "VSS"
+    assert footer.one("pg_pin", "VSS").attribute("pg_type") == "primary_ground"
+    assert footer.pin("SLEEP_B").attribute("switch_pin") == "true"
+    assert footer.pin("SLEEP_B").attribute("related_ground_pin") == "VSS"
+
+
+def test_writer_refuses_a_pin_with_no_capacitance():
+    clamp = CELLS["gusset__clamp0_1"]
+    items = [{"name": "gusset__clamp0_1", "entry": clamp, "area": 7.5, "supplies": ["VGND", "VPWR"],
+              "result": result(logic.arcs(clamp.functions, list(clamp.inputs)), {"A": {"rise": 1, "fall": 1}})}]
+    with pytest.raises(ValueError, match="SLEEP"):
+        write_liberty("x", CORNER, items, "a test")
+
+
+# Verilog delays
+
+def test_path_delays_refuse_a_table_that_does_not_fit():
+    print("a clamp table with three transitions and two rows of values")
+    top = liberty.parse(library_text().replace('index_1("0.0100000000, 0.1000000000")',
+                                               'index_1("0.0100000000, 0.1000000000, 0.2000000000")'))
+    with pytest.raises(verilog.SpecifyError, match="not 3 by 2"):
+        verilog.path_delays(top, "gusset__clamp0_1", ["X"])
+
+
+def test_path_delays_refuse_a_grid_smaller_than_the_typical_point():
+    with pytest.raises(verilog.SpecifyError, match="typical point"):
+        verilog.path_delays(liberty.parse(library_text()), "gusset__clamp0_1", ["X"])
+
+
+def test_specify_from_the_committed_typical_liberty():
+    top = liberty.read(ROOT / "lib/gusset__tt_025C_1v80.lib")
+    paths, slew, load = verilog.path_delays(top, "gusset__nand2_1", ["Y"])
+    assert [(path.pin, path.sense) for path in paths] == [("A", "negative_unate"), ("B", "negative_unate")]
+    timing = top.cell("gusset__nand2_1").pin("Y").find("timing")[0]
+    table = liberty.table(timing.one("cell_rise"))
+    assert (slew, load) == (table.index_1[2], table.index_2[2])
+    assert paths[0].rise == table.values[2][2]
+    lines = verilog.specify(paths)
+    assert lines[1] == f"        (A -=> Y) = ({paths[0].rise:.3f}, {paths[0].fall:.3f});"
+
+
+def test_path_delays_refuse_a_cell_missing_from_the_liberty():
+    top = liberty.parse(library_text())
+    with pytest.raises(verilog.SpecifyError, match="make views"):
+        verilog.path_delays(top, "gusset__inv_1", ["Y"])
+    with pytest.raises(verilog.SpecifyError, match="no timing arc"):
+        verilog.path_delays(liberty.parse('library (x) { cell (c) { pin (Y) { } } }'), "c", ["Y"])
+    with pytest.raises(verilog.SpecifyError, match="sense"):
+        verilog.specify([verilog.PathDelay("A", "Y", "sideways", 0.1, 0.1)])
+
+
+def test_committed_models_carry_the_typical_delays():
+    print("every committed model with outputs against lib/gusset__tt_025C_1v80.lib")
+    top = liberty.read(ROOT / "lib/gusset__tt_025C_1v80.lib")
+    for name, entry in CELLS.items():
+        text = (ROOT / "verilog" / f"{name}.v").read_text()
+        if not entry.functions:
+            assert "specify" not in text
+            continue
+        paths, _, _ = verilog.path_delays(top, name, list(entry.functions))
+        for line in verilog.specify(paths)[1:-1]:
+            assert line in text, f"{name}: {line.strip()}"

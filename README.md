@@ -10,12 +10,12 @@ You need the SKY130 PDK under `$PDK_ROOT`, Python 3.11, KLayout, Magic, Netgen a
 
 | Command | What it does |
 |---|---|
-| `make` | Creates `.venv`, installs the package, builds every cell and the footer's slice into `build/gds`, `build/lef`, `build/verilog` and `build/cells`, and builds the FET test structures into `build/fet` |
+| `make` | Creates `.venv`, installs the package, builds every cell and the footer's slice into `build/gds`, `build/lef`, `build/verilog` and `build/cells`, builds the FET test structures into `build/fet`, characterises every cell into `build/lib`, and characterises the kit's reference cells into `build/kitref` |
 | `make test` | Runs `signoff run` on every configuration in `signoff/`, then the unit tests, some of which read the figures of that run, and prints the open items |
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every figure, cell, fault, study and view of the specification that is not met or built yet.
 
-After you change a generator, `make views` copies the rebuilt LEF, Verilog and slice schematics into `lef/`, `verilog/` and `cells/`, where sign-off holds them equal to a fresh build.
+After you change a generator, `make views` copies the rebuilt LEF, Liberty, Verilog and slice schematics into `lef/`, `lib/`, `verilog/` and `cells/`, where sign-off holds them equal to a fresh build. The Verilog models take their delays from the committed `lib/gusset__tt_025C_1v80.lib`, so run `make views` twice after a change that moves the delays. After a full `make test`, `make datasheets` rewrites `doc/datasheets` from the committed Liberty and that run's report.
 
 ## Cells
 
@@ -30,6 +30,18 @@ All names carry the prefix `gusset__`. The footer uses nfet_01v8 at L = 0.18 um 
 | clamp0_1 | X = A & !SLEEP, always on | SLEEP inverter nfet 0.42, pfet 0.42; NAND nfets 0.65 in series, pfets 1.00 in parallel; output nfet 0.65, pfet 1.00 | 9 | 11.26 | The output stage matches the kit's X1 drive, and the NAND shares its diffusion and so its widths |
 
 The areas are the `area_um2` figures of `signoff run signoff/gusset.toml`. The kit's sky130_fd_sc_hd__inv_1 and nand2_1 are 3 sites each (3.75 um2), and its sky130_fd_sc_hd__lpflow_inputiso0p_1, which has the clamp's function, is 6 sites (7.51 um2).
+
+### Beside the kit
+
+The table sets each logic cell beside the kit's nearest cell at tt_025C_1v80. The delay is the worse of the rising and falling output over every arc, at a 53.1 ps input transition. gusset's delays come from `lib/gusset__tt_025C_1v80.lib`, which `python -m gusset characterise` wrote from the netlists of `signoff extract signoff/gusset.toml`. The kit's come from its `sky130_fd_sc_hd__tt_025C_1v80.lib`. `tests/test_readme.py` holds the table to both files.
+
+| Cell | Area (um2) | Delay into 2 fF (ps) | Delay into 10 fF (ps) | Kit cell | Kit area (um2) | Kit delay into 2 fF (ps) | Kit delay into 10 fF (ps) |
+|---|---|---|---|---|---|---|---|
+| inv_1 | 5.00 | 53.6 | 128.4 | sky130_fd_sc_hd__inv_1 | 3.75 | 47.5 | 93.0 |
+| nand2_1 | 6.26 | 72.9 | 159.3 | sky130_fd_sc_hd__nand2_1 | 3.75 | 59.6 | 109.5 |
+| clamp0_1 | 11.26 | 208.0 | 270.6 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | 7.51 | 178.7 | 232.1 |
+
+At 1.8 V the low-Vt cells are slower than the kit's. Their gates are 0.35 um long against the kit's 0.15 um, which adds input and drain capacitance that the lower threshold does not repay at full supply. Each cell's datasheet in `doc/datasheets` gives the same comparison at every corner, with slews, energy and leakage.
 
 ### Pins
 
@@ -116,6 +128,35 @@ The clamp bench, `benches/clamp.sp`, asserts SLEEP and reads the supply current 
 
 The limits are 10 nA and 10%. At tt and ff the off pfet_01v8_hvt devices of the SLEEP inverter and the output stage carry nearly all of the sleep current. At ss_100C_1v60 the reverse-biased drains of n1, sb and X leak as much again as the channels. `tests/test_clamp.py` holds the ss figure to one-device runs of the three off devices, each given its drain's area and perimeter as drawn.
 
+## Characterisation
+
+`python -m gusset characterise` writes `build/lib/gusset__CORNER.lib` for tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, the corners of the specification. It simulates the netlist that `signoff extract signoff/gusset.toml CELL` writes to `build/extracted`, with the kit's combined models, at gmin and abstol of 1e-15. Each cell's tables lie on its nearest kit cell's index values at the same corner, seven input transitions by seven loads, and use the kit's thresholds.
+
+| Figure | How it is measured |
+|---|---|
+| Delay (cell_rise, cell_fall) | From the input crossing 50% of the supply to the output crossing 50%, for an ideal straight ramp into a capacitor to ground. The table's input transition is the ramp's 20% to 80% time. |
+| Slew (rise_transition, fall_transition) | The output's 20% to 80% time |
+| Side state | Every state of the other inputs in which the arc moves the output. Each table point takes the slowest. |
+| Internal energy (rise_power, fall_power) | Energy that the cell's own VPWR and VPB source delivers over the edge, less the static draw at the end of the window, less C times the supply squared where the output rises. The sum of rise and fall is the cell's own switching energy. |
+| Pin capacitance | Charge that the input's source delivers over each edge at the third transition and load, over the supply, the largest over side states |
+| Leakage | Supply power at the operating point in each input state, and cell_leakage_power their mean |
+
+One ngspice run holds one row of the grid and one group of its loads, with every arc in every side state side by side as separate copies of the cell, each on its own supply source. The kit cell's tables size each run. Its window holds the input ramp and 2.5 times the kit cell's delay plus three slews, and its largest time step is a sixth of the kit cell's fastest output slew. A run is made again with a longer window if any output has not settled within 1% of its rail, or with a finer step if any output edge spans fewer than four steps. Runs have their own folders under `build/characterise`, one ngspice thread each and a fixed seed, and `--jobs` sets how many run at once (by default, the cores that the process may use). On this machine the three corners of the five cells took 33 s on seven cores and about 150 s of processor time in all.
+
+footer_x8 has no timing arc. Its Liberty gives the SLEEP_B capacitance, `switch_cell_type`, and a VGND pg_pin of type internal_ground whose `switch_function` is `!SLEEP_B` and `pg_function` is VSS. clamp0_1 is marked `is_isolation_cell`, with SLEEP as its enable pin and A as its data pin. Every cell gives its pg_pin groups. tap_vgnd gives its area and rails only.
+
+Each `verilog/CELL.v` carries a specify block whose rise and fall delays are the typical Liberty's at its third transition and third load (53.1 ps and about 3.5 fF).
+
+### Checks of the characteriser
+
+Sign-off simulates the tables again in its arcs check, and it passes at every corner for every cell with arcs. `tests/test_second_sim.py` runs `tests/cases/second_sim/inv_1_tt.sp`, a deck written apart from the characteriser with ngspice's own measures. At 53.1 ps and 3.57 fF it reads a falling delay of 65.36 ps against the Liberty's 65.35 ps, a rising delay of 68.36 against 68.40 ps, a rising energy of 7.70 fJ against 7.71 fJ, and a leakage with A high of 4.484 nW against 4.484 nW.
+
+`signoff/kitref.toml` holds the same characteriser to the kit's own tables on sky130_fd_sc_hd__inv_1 and nand2_1 at tt_025C_1v80 and ss_100C_1v60. `make` characterises both from the kit's SPICE netlist into `build/kitref`, and `signoff run signoff/kitref.toml` compares them. The median difference from the kit's tables is 8.9% at tt and 18.7% at ss, against sign-off's bar of 25% for the kit's netlists without parasitics. The same comparison on the netlists that `signoff extract` writes with capacitance, which sign-off bars at 10%, gave 9.1% at tt and 16.7% at ss in a run of a copy of the configuration with `parasitics = "c"`, so it would fail at ss. At ss the kit's tables are about 20% slower than ngspice on falling outputs and faster on rising ones, while sign-off's own simulation of the characterised ss tables agrees with them within 0.5%. The offset lies between the kit's ss tables and its combined models, not in the characteriser.
+
+## Datasheets
+
+`doc/datasheets/CELL.rst` gives each cell's function, pins, area, and its delay, slew, energy and leakage at every corner beside the kit's nearest cell, with a plot of delay against load at tt (`CELL.svg`). `python -m gusset datasheets` writes them from `lib/`, the kit's Liberty and `build/signoff/gusset/report.json`, and each figure names the file or run it comes from. The footer's page gives the gated_x8 bench's figures from the same report. The kit has no power switch and its Liberty has no tap cell, so those pages have no kit column.
+
 ## How the generator is built
 
 | Part | Purpose |
@@ -127,7 +168,9 @@ The limits are 10 nA and 10%. At tt and ff the off pfet_01v8_hvt devices of the 
 | `gusset/primitives/tap.py`, `via.py` | Tap strips, a guard ring around any rectangle, and a via stack from li1 to met3 |
 | `gusset/route.py` | The channel router: left-edge track assignment with vertical constraints, and met1 hops where two nets cross |
 | `gusset/cell.py`, `gusset/cells/` | The row frame, the logic cell frame (`logic.py`) with its low-Vt and always-on forms, and one module per cell family |
-| `gusset/views/` | LEF and Verilog writers |
+| `gusset/views/` | LEF, Verilog, Liberty and datasheet writers |
+| `gusset/characterise/` | The characteriser: arcs from each cell's function, run plans and decks, waveform measurements, and the runs with their worker pool |
+| `gusset/liberty.py` | A Liberty reader, for the kit's tables, the Verilog delays and the datasheets |
 | `gusset/slices.py` | The rated slices of the switches, with their layout, LEF and schematic |
 | `gusset/matrix.py` | The FET test structures that `python -m gusset fets` writes to `build/fet` |
 | `gusset/handcalc.py` | The footer's hand resistance and off current, from its drawing, one-device runs and the sheet and contact resistances of the rule table |
@@ -136,6 +179,8 @@ The limits are 10 nA and 10%. At tt and ff the off pfet_01v8_hvt devices of the 
 | `benches/` | The testbenches that sign-off runs on extracted netlists |
 | `signoff/gusset.toml` | The library's sign-off configuration, which includes the locked specification `signoff/gusset.limits.toml` |
 | `signoff/fet.toml` | The sign-off configuration of the FET test structures, with their schematics in `tests/cases/fet` |
+| `signoff/kitref.toml` | The characteriser held to the kit's own tables |
+| `lib/` | The Liberty of each corner, which sign-off holds equal to a fresh characterisation |
 | `tests/faults/` | Deliberate test bugs, each a patch that sign-off plants in a copy of the project and must catch |
 
 `python -m gusset build` writes the layout, LEF and Verilog of every cell, the switch site's LEF, and each slice's layout, LEF and schematic. Each simulation that sign-off runs sets gmin and abstol to 1e-15, because ngspice's default gmin adds more current to a reverse-biased junction than the sleep currents that the library is judged on.
