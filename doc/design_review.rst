@@ -406,8 +406,8 @@ Building the characteriser brought two more findings.
        every arc and side state side by side. The nearest kit cell's tables
        at the same corner size its window and step, and a run whose outputs
        have not settled, or whose fastest edge spans fewer than four steps,
-       is made again. The three corners of the five cells take about 150 s
-       of processor time.
+       is made again. The three corners of the five cells take 101 s on one
+       core.
      - ``tests/test_characterise.py`` (groups, windows, steps and the
        repeat conditions), and the arcs check of
        ``signoff run signoff/gusset.toml``, which simulates the tables again.

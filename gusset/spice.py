@@ -144,12 +144,11 @@ def figures(output: str, names: list[str]) -> dict[str, float]:
     return found
 
 
-def spec_rows(config: str | Path, figure: str) -> list[str]:
-    """The spec rows of a sign-off configuration, with its included files, that hold a figure."""
-    config = ROOT / config
-    rows, queue, seen = [], [config], set()
+def documents(config: str | Path) -> list[tuple[Path, dict]]:
+    """A sign-off configuration, relative to the project's root, and every file that it includes, read."""
+    found, queue, seen = [], [ROOT / config], set()
     while queue:
-        path = queue.pop()
+        path = queue.pop(0)
         if path in seen:
             continue
         seen.add(path)
@@ -159,9 +158,16 @@ def spec_rows(config: str | Path, figure: str) -> list[str]:
             raise SpiceError(f"can't read {path}: {error}") from None
         included = document.get("include", [])
         queue += [ROOT / name for name in ([included] if isinstance(included, str) else included)]
-        rows += [spec["name"] for spec in document.get("spec", []) if spec.get("figure") == figure]
+        found.append((path, document))
+    return found
+
+
+def spec_rows(config: str | Path, figure: str) -> list[str]:
+    """The spec rows of a sign-off configuration, with its included files, that hold a figure."""
+    rows = [spec["name"] for _, document in documents(config) for spec in document.get("spec", [])
+            if spec.get("figure") == figure]
     if not rows:
-        raise SpiceError(f"no spec row of {config} holds {figure}")
+        raise SpiceError(f"no spec row of {ROOT / config} holds {figure}")
     return rows
 
 

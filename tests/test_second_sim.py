@@ -21,11 +21,11 @@ VDD = 1.8
 SLEW = 0.0531329
 LOAD = 0.00356533
 
-# Figures the deck prints, in ns, pJ and nW
+# Figures the deck prints, in ns, pJ, nW and pF
 PRINTED = ["cell_fall", "cell_rise", "fall_transition", "rise_transition", "fall_power", "rise_power",
-           "leakage_a", "leakage_not_a"]
+           "leakage_a", "leakage_not_a", "rise_capacitance", "fall_capacitance"]
 POSITIVE = ["cell_fall", "cell_rise", "fall_transition", "rise_transition", "rise_power", "leakage_a",
-            "leakage_not_a"]
+            "leakage_not_a", "rise_capacitance", "fall_capacitance"]
 
 # Largest share by which the Liberty may differ from this bench. A factor of 2 is 50% or 100% off, far
 # outside each. A swapped edge or state shows as well, because each pair in EDGES differs here by more
@@ -40,6 +40,8 @@ TOLERANCE = {
     "fall_power": 0.10,
     "leakage_a": 0.10,
     "cell_leakage_power": 0.10,
+    "rise_capacitance": 0.05,
+    "fall_capacitance": 0.05,
 }
 EDGES = [("cell_fall", "cell_rise"), ("fall_transition", "rise_transition"), ("fall_power", "rise_power"),
          ("leakage_a", "leakage_not_a")]
@@ -94,6 +96,8 @@ def liberty_figures(library):
         raise liberty.LibertyError(f"{CELL} has {len(high)} leakage_power groups when A, not one")
     found["leakage_a"] = high[0].number("value")
     found["cell_leakage_power"] = cell.number("cell_leakage_power")
+    for name in ("rise_capacitance", "fall_capacitance"):
+        found[name] = cell.pin("A").number(name)
     return found
 
 
@@ -152,6 +156,8 @@ leakage_a           =  4.48437e+00
 leakage_not_a       =  5.29584e-04
 fall_power          =  -2.36465e-03
 rise_power          =  7.70073e-03
+rise_capacitance    =  2.94066e-03
+fall_capacitance    =  2.94173e-03
 """
 
 
@@ -187,6 +193,7 @@ def liberty_text(leakages):
                 f'values ("{value}, {value}, {value}", "{value}, {value}, {value}", "{value}, {value}, {value}"); }}')
     leakage = "".join(f'leakage_power () {{ value : {value}; when : "{when}"; }}' for when, value in leakages)
     return (f'library ("lib") {{ cell ("{CELL}") {{ {leakage} cell_leakage_power : 2.5; '
+            f'pin ("A") {{ rise_capacitance : 0.0029; fall_capacitance : 0.0031; }} '
             f'pin ("Y") {{ internal_power () {{ related_pin : "A"; {group("rise_power", "0.3")} '
             f'{group("fall_power", "-0.4")} }} timing () {{ related_pin : "A"; {group("cell_fall", "0.11")} '
             f'{group("cell_rise", "0.12")} {group("fall_transition", "0.21")} {group("rise_transition", "0.22")} }} }} }} }}')
@@ -197,7 +204,8 @@ def test_liberty_figures_pick_each_arc_and_state(leakages):
     print(f"leakage groups in the order {[when for when, _ in leakages]}")
     found = liberty_figures(liberty.parse(liberty_text(leakages)))
     assert found == {"cell_fall": 0.11, "cell_rise": 0.12, "fall_transition": 0.21, "rise_transition": 0.22,
-                     "rise_power": 0.3, "fall_power": -0.4, "leakage_a": 4.5, "cell_leakage_power": 2.5}
+                     "rise_power": 0.3, "fall_power": -0.4, "leakage_a": 4.5, "cell_leakage_power": 2.5,
+                     "rise_capacitance": 0.0029, "fall_capacitance": 0.0031}
 
 
 def test_liberty_figures_need_the_leakage_when_a():

@@ -4,10 +4,9 @@ from __future__ import annotations
 
 import dataclasses
 import functools
-import tomllib
 from pathlib import Path
 
-from .. import kit, liberty
+from .. import kit, liberty, spice
 from .. import rules as rule_table
 from ..cells import CELLS
 from ..views.liberty import write_liberty
@@ -37,20 +36,13 @@ class KitCell:
 
 
 def corners(config: str | Path) -> list[dict]:
-    """The [[corner]] tables of a configuration and the files it includes."""
-    config = Path(config)
-    found, queue, seen = [], [config], set()
-    while queue:
-        path = queue.pop(0)
-        if path in seen:
-            continue
-        seen.add(path)
-        try:
-            document = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise LibraryError(f"can't read {path}: {error}") from None
-        included = document.get("include", [])
-        queue += [Path(name) for name in ([included] if isinstance(included, str) else included)]
+    """The [[corner]] tables with a process of a configuration and the files it includes."""
+    try:
+        read = spice.documents(config)
+    except spice.SpiceError as error:
+        raise LibraryError(str(error)) from None
+    found = []
+    for path, document in read:
         for entry in document.get("corner", []):
             if "process" in entry:
                 missing = [key for key in ("name", "vdd", "temp") if key not in entry]

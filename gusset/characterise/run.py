@@ -141,6 +141,7 @@ def simulate(job: dict, key: tuple[int, int]) -> dict:
     arcs = logic.arcs(entry.functions, list(entry.inputs))
     folder = Path(job["folder"]) / f"row{key[0]}_group{key[1]}"
     raw = folder / "tran.raw"
+    began = clock.monotonic()
     stretch, steps = 1.0, {}
     for attempt in range(RETRIES + 1):
         plan = decks.plans(cell, corner, arcs, list(entry.inputs), job["index_1"], job["index_2"], job.get("guide"),
@@ -152,7 +153,9 @@ def simulate(job: dict, key: tuple[int, int]) -> dict:
                                    HANG_SECONDS)
             leakage = measure.printed(output, [f"i({copy.supply})" for copy in plan.copies
                                                if copy.role == "leakage"])
-            return measure_plan(plan, entry.functions, measure.read_raw(raw), leakage)
+            found = measure_plan(plan, entry.functions, measure.read_raw(raw), leakage)
+            found["seconds"] = clock.monotonic() - began
+            return found
         except (measure.Unsettled, measure.Coarse) as error:
             finest = isinstance(error, measure.Coarse) and plan.step <= decks.FINEST_STEP
             if attempt == RETRIES or finest:
@@ -202,10 +205,11 @@ def characterise_all(jobs: list[dict], count: int) -> list[dict]:
                 result = assemble(arcs, job["index_1"], job["index_2"], parts)
             except measure.MeasureError as error:
                 raise CharacteriseError(f"{job['cell']} at {job['corner']['name']}: {error}") from None
+            seconds = sum(part["seconds"] for part in parts)
             result.update(cell=job["cell"], corner=job["corner"], index_1=list(job["index_1"]),
-                          index_2=list(job["index_2"]), runs=len(waiting))
-            print(f"characterised {job['cell']} at {job['corner']['name']} in {len(waiting)} runs "
-                  f"({clock.monotonic() - began:.0f} s since the start)", flush=True)
+                          index_2=list(job["index_2"]), runs=len(waiting), seconds=seconds)
+            print(f"characterised {job['cell']} at {job['corner']['name']} in {len(waiting)} runs of "
+                  f"{seconds:.1f} s in all ({clock.monotonic() - began:.0f} s since the start)", flush=True)
             results.append(result)
     return results
 

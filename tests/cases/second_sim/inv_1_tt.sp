@@ -34,7 +34,11 @@ crise rise_y 0 {load}
 .meas tran fall_charge integ i(vfall_supply) from={start} to={start+window}
 .meas tran rise_charge integ i(vrise_supply) from={start} to={start+window}
 
-* Liberty units: ns, pJ and nW
+* Charge that each input source delivers over its edge, C
+.meas tran rise_input_charge integ i(vfall_input) from={start} to={start+window}
+.meas tran fall_input_charge integ i(vrise_input) from={start} to={start+window}
+
+* Liberty units: ns, pJ, nW and pF
 * Subtract from each edge the static current of the state that follows it, which the other copy holds
 * before its own edge.
 .meas tran cell_fall param='fall_delay*1e9'
@@ -45,5 +49,7 @@ crise rise_y 0 {load}
 .meas tran leakage_not_a param='-vdd*not_a_current*1e9'
 .meas tran fall_power param='-vdd*(fall_charge - a_current*window)*1e12'
 .meas tran rise_power param='(-vdd*(rise_charge - not_a_current*window) - load*vdd*vdd)*1e12'
+.meas tran rise_capacitance param='-rise_input_charge/vdd*1e12'
+.meas tran fall_capacitance param='fall_input_charge/vdd*1e12'
 
 .end

@@ -141,7 +141,7 @@ The limits are 10 nA and 10%. At tt and ff the off pfet_01v8_hvt devices of the 
 | Pin capacitance | Charge that the input's source delivers over each edge at the third transition and load, over the supply, the largest over side states |
 | Leakage | Supply power at the operating point in each input state, and cell_leakage_power their mean |
 
-One ngspice run holds one row of the grid and one group of its loads, with every arc in every side state side by side as separate copies of the cell, each on its own supply source. The kit cell's tables size each run. Its window holds the input ramp and 2.5 times the kit cell's delay plus three slews, and its largest time step is a sixth of the kit cell's fastest output slew. A run is made again with a longer window if any output has not settled within 1% of its rail, or with a finer step if any output edge spans fewer than four steps. Runs have their own folders under `build/characterise`, one ngspice thread each and a fixed seed, and `--jobs` sets how many run at once (by default, the cores that the process may use). On this machine the three corners of the five cells took 33 s on seven cores and about 150 s of processor time in all.
+One ngspice run holds one row of the grid and one group of its loads, with every arc in every side state side by side as separate copies of the cell, each on its own supply source. The kit cell's tables size each run. Its window holds the input ramp and 2.5 times the kit cell's delay plus three slews, and its largest time step is a sixth of the kit cell's fastest output slew. A run is made again with a longer window if any output has not settled within 1% of its rail, or with a finer step if any output edge spans fewer than four steps. Runs have their own folders under `build/characterise`, one ngspice thread each and a fixed seed, and `--jobs` sets how many run at once (by default, the cores that the process may use). On one core of this machine, with `taskset -c 2 python -m gusset characterise --jobs 1`, the three corners of the five cells took 101 s, from 1 s for footer_x8 at a corner to 25 s for clamp0_1 at ss_100C_1v60.
 
 footer_x8 has no timing arc. Its Liberty gives the SLEEP_B capacitance, `switch_cell_type`, and a VGND pg_pin of type internal_ground whose `switch_function` is `!SLEEP_B` and `pg_function` is VSS. clamp0_1 is marked `is_isolation_cell`, with SLEEP as its enable pin and A as its data pin. Every cell gives its pg_pin groups. tap_vgnd gives its area and rails only.
 
@@ -149,7 +149,7 @@ Each `verilog/CELL.v` carries a specify block whose rise and fall delays are the
 
 ### Checks of the characteriser
 
-Sign-off simulates the tables again in its arcs check, and it passes at every corner for every cell with arcs. `tests/test_second_sim.py` runs `tests/cases/second_sim/inv_1_tt.sp`, a deck written apart from the characteriser with ngspice's own measures. At 53.1 ps and 3.57 fF it reads a falling delay of 65.36 ps against the Liberty's 65.35 ps, a rising delay of 68.36 against 68.40 ps, a rising energy of 7.70 fJ against 7.71 fJ, and a leakage with A high of 4.484 nW against 4.484 nW.
+Sign-off simulates the tables again in its arcs check, and it passes at every corner for every cell with arcs. `tests/test_second_sim.py` runs `tests/cases/second_sim/inv_1_tt.sp`, a deck written apart from the characteriser with ngspice's own measures. At 53.1 ps and 3.57 fF it reads a falling delay of 65.36 ps against the Liberty's 65.35 ps, a rising delay of 68.36 against 68.40 ps, a rising energy of 7.70 fJ against 7.71 fJ, a leakage with A high of 4.484 nW against 4.484 nW, and a capacitance of A on its rising edge of 2.941 fF against 2.941 fF.
 
 `signoff/kitref.toml` holds the same characteriser to the kit's own tables on sky130_fd_sc_hd__inv_1 and nand2_1 at tt_025C_1v80 and ss_100C_1v60. `make` characterises both from the kit's SPICE netlist into `build/kitref`, and `signoff run signoff/kitref.toml` compares them. The median difference from the kit's tables is 8.9% at tt and 18.7% at ss, against sign-off's bar of 25% for the kit's netlists without parasitics. The same comparison on the netlists that `signoff extract` writes with capacitance, which sign-off bars at 10%, gave 9.1% at tt and 16.7% at ss in a run of a copy of the configuration with `parasitics = "c"`, so it would fail at ss. At ss the kit's tables are about 20% slower than ngspice on falling outputs and faster on rising ones, while sign-off's own simulation of the characterised ss tables agrees with them within 0.5%. The offset lies between the kit's ss tables and its combined models, not in the characteriser.
 
