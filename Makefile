@@ -9,6 +9,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KITREF_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
 KIT_NETLIST := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+# Everything the library build reads; the build reruns only when one of these changes
+SOURCES := $(shell find gusset rules -name '*.py' -o -name '*.toml') pyproject.toml \
+	signoff/gusset.toml signoff/kitref.toml lib/gusset__tt_025C_1v80.lib
+STAMP := build/.library
+
 .PHONY: all library views datasheets test clean
 
 all: library
@@ -19,13 +24,16 @@ $(BIN)/python: pyproject.toml
 	$(BIN)/pip install --quiet --no-cache-dir -e '.[test]'
 	touch $@
 
+library: $(STAMP)
+
 # Build the cells, extract and characterise them, and characterise the kit's reference cells the same way
-library: $(BIN)/python
+$(STAMP): $(BIN)/python $(SOURCES)
 	$(BIN)/python -m gusset build
 	$(BIN)/python -m gusset fets
 	$(BIN)/python -m gusset characterise --extract signoff/gusset.toml
 	$(BIN)/python -m gusset characterise $(KITREF_CELLS) --config signoff/kitref.toml --netlist $(KIT_NETLIST) \
 		--prefix kitref --out build/kitref --runs build/characterise/kitref
+	touch $@
 
 # Refresh the committed abstracts and models from a build
 views: library
@@ -40,7 +48,7 @@ datasheets: $(BIN)/python
 
 # Sign off every configuration, then run the unit tests, which read some figures of those runs, and list what
 # is still open
-test: library
+test: $(STAMP)
 	status=0; \
 	for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	echo "== unit tests"; $(BIN)/python -m pytest || status=1; \
