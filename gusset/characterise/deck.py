@@ -23,7 +23,7 @@ SLEW_UPPER = 0.8
 # Timeline in ns. Each run holds one row of the grid (one input transition) and a group of its loads, and the
 # inputs of all its copies move together. The kit peer's tables at the same corner size each run: a half
 # period holds the input ramp and 2.5 times the peer's slowest delay plus three slews, and the largest time
-# step is a sixth of the peer's fastest output slew, so that an edge half as fast still spans four steps.
+# step is a sixth of the peer's fastest output slew, so that an edge two thirds as long still spans four steps.
 # A group of loads ends where the peer's slew passes eight times that of its first load.
 FIRST_EDGE = 0.2
 SETTLE_MARGIN = 2.5
@@ -78,7 +78,7 @@ class Copy:
 
 @dataclasses.dataclass(frozen=True)
 class Plan:
-    """Every copy of one cell at one corner, and the times at which their inputs move."""
+    """The copies of one cell in one run, and the times at which their inputs move."""
 
     cell: str
     corner: dict

@@ -89,12 +89,12 @@ def header(name: str, corner: dict, supplies: list[str], max_transition: float) 
     return lines
 
 
-def _pg_pins(cell, supplies: list[str], switched: dict) -> list[str]:
+def _pg_pins(supplies: list[str], switched: dict) -> list[str]:
     lines = []
     for supply in supplies:
         lines.append(f'        pg_pin ("{supply}") {{')
         if supply in switched:
-            lines += [f'            pg_type : "internal_ground";',
+            lines += ['            pg_type : "internal_ground";',
                       f'            voltage_name : "{switched[supply]["ground"]}";',
                       '            direction : "output";',
                       f'            switch_function : "{switched[supply]["off"]}";',
@@ -131,7 +131,7 @@ def cell(name: str, entry, area: float, supplies: list[str], result: dict | None
         if leakage:
             mean = sum(state["power"] for state in leakage) / len(leakage)
             lines.append(f"        cell_leakage_power : {_number(mean)};")
-    lines += _pg_pins(entry, supplies, switched)
+    lines += _pg_pins(supplies, switched)
 
     # Write the inputs
     capacitance = result["capacitance"] if result else {}
