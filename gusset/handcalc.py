@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import dataclasses
 import re
-import tomllib
 from pathlib import Path
 
 from . import rules as rule_table
@@ -31,32 +30,22 @@ class HandError(ValueError):
 
 def corner(name: str, limits: str | Path = LIMITS) -> dict:
     """The [[corner]] of the limits file with this name: process, vdd, temp, and res where given."""
-    limits = Path(limits)
     try:
-        document = tomllib.loads(limits.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise HandError(f"can't read the limits file {limits}: {error}") from None
-    entries = document.get("corner")
-    if not isinstance(entries, list):
+        entries = spice.corners(limits)
+    except spice.SpiceError as error:
+        raise HandError(f"can't read the limits file: {error}") from None
+    if not entries:
         raise HandError(f"{limits} has no [[corner]] tables")
-    found = [entry for entry in entries if isinstance(entry, dict) and entry.get("name") == name]
+    found = [entry for entry in entries if entry.get("name") == name]
     if not found:
-        known = ", ".join(str(entry.get("name")) for entry in entries if isinstance(entry, dict))
+        known = ", ".join(str(entry.get("name")) for entry in entries)
         raise HandError(f"corner {name!r} is not in {limits} (known: {known})")
     if len(found) > 1:
         raise HandError(f"corner {name!r} is in {limits} {len(found)} times")
-
-    # Check the parts the runs need
-    entry = found[0]
-    if not isinstance(entry.get("process"), str) or not entry["process"]:
-        raise HandError(f"corner {name!r} in {limits} has no process")
-    for key in ("vdd", "temp"):
-        value = entry.get(key)
-        if not isinstance(value, (int, float)) or isinstance(value, bool):
-            raise HandError(f"corner {name!r} in {limits} has {key} = {value!r}, not a number")
-    if not entry["vdd"] > 0:
-        raise HandError(f"corner {name!r} in {limits} has vdd = {entry['vdd']}, not above 0")
-    return entry
+    try:
+        return spice.check_corner(found[0], limits)
+    except spice.SpiceError as error:
+        raise HandError(str(error)) from None
 
 
 def extraction_variant(ext: str | Path) -> str:

@@ -154,12 +154,51 @@ def documents(config: str | Path) -> list[tuple[Path, dict]]:
         seen.add(path)
         try:
             document = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
+        except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
             raise SpiceError(f"can't read {path}: {error}") from None
         included = document.get("include", [])
         queue += [ROOT / name for name in ([included] if isinstance(included, str) else included)]
         found.append((path, document))
     return found
+
+
+def corners(config: str | Path) -> list[dict]:
+    """Every [[corner]] table of a configuration and the files it includes, in order."""
+    found = []
+    for path, document in documents(config):
+        entries = document.get("corner", [])
+        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+            raise SpiceError(f"{path}: corner is not a list of tables")
+        found += entries
+    return found
+
+
+def check_corner(entry: dict, where: str | Path) -> dict:
+    """A corner table that holds the process, vdd and temp that a run needs, or an error that says what it lacks."""
+    name = entry.get("name")
+    if not isinstance(entry.get("process"), str) or not entry["process"]:
+        raise SpiceError(f"corner {name!r} in {where} has no process")
+    for key in ("vdd", "temp"):
+        value = entry.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise SpiceError(f"corner {name!r} in {where} has {key} = {value!r}, not a number")
+    if not entry["vdd"] > 0:
+        raise SpiceError(f"corner {name!r} in {where} has vdd = {entry['vdd']}, not above 0")
+    return entry
+
+
+def values_table(values: str | Path) -> list[dict]:
+    """The lines of signoff's spec/values.csv, which must hold the columns row, where, value, unit and netlist."""
+    values = Path(values)
+    columns = {"row", "where", "value", "unit", "netlist"}
+    try:
+        with values.open(newline="") as handle:
+            reader = csv.DictReader(handle)
+            if not columns <= set(reader.fieldnames or []):
+                raise SpiceError(f"{values} lacks the columns {sorted(columns)}")
+            return list(reader)
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpiceError(f"can't read {values}: {error}") from None
 
 
 def spec_rows(config: str | Path, figure: str) -> list[str]:
@@ -175,16 +214,7 @@ def signoff_value(values: str | Path, config: str | Path, bench: str, figure: st
                   netlist: str = "layout") -> float:
     """A bench's figure at one corner from signoff's spec/values.csv, on the layout or the schematic."""
     rows = spec_rows(config, f"{bench}.{figure}")
-    values = Path(values)
-    columns = {"row", "where", "value", "unit", "netlist"}
-    try:
-        with values.open(newline="") as handle:
-            reader = csv.DictReader(handle)
-            if not columns <= set(reader.fieldnames or []):
-                raise SpiceError(f"{values} lacks the columns {sorted(columns)}")
-            table = list(reader)
-    except OSError as error:
-        raise SpiceError(f"can't read {values}: {error}") from None
+    table = values_table(values)
 
     # Pick the lines
     lines = [line for line in table

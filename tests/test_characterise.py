@@ -255,6 +255,17 @@ def test_corners_refuse_a_missing_file(tmp_path):
         library.corners(empty)
 
 
+def test_corners_take_liberty_only_tables_as_additions(tmp_path):
+    print("a full corner, a table that adds Liberty, and a table that lacks vdd")
+    config = tmp_path / "config.toml"
+    full = '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n'
+    config.write_text(full + '[[corner]]\nname = "tt"\nlib = ["lib/x.lib"]\n')
+    assert [corner["process"] for corner in library.corners(config)] == ["tt"]
+    config.write_text(full + '[[corner]]\nname = "ss"\nprocess = "ss"\ntemp = 100\nlib = ["lib/y.lib"]\n')
+    with pytest.raises(library.LibraryError, match="vdd = None"):
+        library.corners(config)
+
+
 def test_grid_and_guide_of_a_kit_peer():
     print("the kit's inv_1 tables at tt")
     index_1, index_2, guide = library.grid("tt_025C_1v80", "sky130_fd_sc_hd__inv_1")

@@ -36,19 +36,15 @@ class KitCell:
 
 
 def corners(config: str | Path) -> list[dict]:
-    """The [[corner]] tables with a process of a configuration and the files it includes."""
+    """The corners of a configuration and the files it includes.
+
+    A table that gives only a name and Liberty files adds those files to a corner defined elsewhere.
+    """
     try:
-        read = spice.documents(config)
+        found = [spice.check_corner(entry, config) for entry in spice.corners(config)
+                 if set(entry) - {"name", "lib"}]
     except spice.SpiceError as error:
         raise LibraryError(str(error)) from None
-    found = []
-    for path, document in read:
-        for entry in document.get("corner", []):
-            if "process" in entry:
-                missing = [key for key in ("name", "vdd", "temp") if key not in entry]
-                if missing:
-                    raise LibraryError(f"{path}: a corner lacks {', '.join(missing)}")
-                found.append(entry)
     if not found:
         raise LibraryError(f"{config} defines no corner with a process")
     return found

@@ -2,13 +2,12 @@
 
 from __future__ import annotations
 
-import csv
 import dataclasses
 import json
 import math
 from pathlib import Path
 
-from .. import liberty
+from .. import liberty, spice
 from .svg import Line, plot
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
@@ -109,18 +108,18 @@ class Report:
         path = self.path.parent / "spec" / "values.csv"
         if not path.is_file():
             raise DatasheetError(f"{path} is not there, though {self.path} has a spec check")
+        try:
+            lines = spice.values_table(path)
+        except spice.SpiceError as error:
+            raise DatasheetError(str(error)) from None
         values = {}
-        with path.open(newline="") as stream:
-            reader = csv.DictReader(stream)
-            if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
-                raise DatasheetError(f"{path} lacks the columns row, where, value, unit and netlist")
-            for line in reader:
-                try:
-                    value = float(line["value"])
-                except (TypeError, ValueError):
-                    raise DatasheetError(f"{path}: {line['row']} at {line['where']} is not a number: "
-                                         f"{line['value']!r}") from None
-                values[line["row"], line["where"]] = (value, line["unit"] or "", line["netlist"])
+        for line in lines:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}: {line['row']} at {line['where']} is not a number: "
+                                     f"{line['value']!r}") from None
+            values[line["row"], line["where"]] = (value, line["unit"] or "", line["netlist"])
         return values
 
 
