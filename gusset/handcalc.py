@@ -359,7 +359,7 @@ def finger_current(cell, corner_name: str, folder, drain: str, gate: str, limits
         ".end",
         "",
     ])
-    output = spice.run(deck, folder, entry["process"], entry["temp"], params={"vdd": entry["vdd"], "vds": SMALL_VDS})
+    output = spice.run(deck, folder, entry["process"], entry["temp"], params={**spice.corner_params(entry), "vds": SMALL_VDS})
     amps = spice.figures(output, ["finger_amps"])["finger_amps"]
     if not amps > 0:
         raise HandError(f"finger_amps = {amps} at {corner_name}, not above 0; see {Path(folder) / 'run.log'}")

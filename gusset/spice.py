@@ -184,7 +184,22 @@ def check_corner(entry: dict, where: str | Path) -> dict:
             raise SpiceError(f"corner {name!r} in {where} has {key} = {value!r}, not a number")
     if not entry["vdd"] > 0:
         raise SpiceError(f"corner {name!r} in {where} has vdd = {entry['vdd']}, not above 0")
+
+    # Check the corner's own parameters, such as the rated workload's clock_period
+    params = entry.get("params", {})
+    if not isinstance(params, dict):
+        raise SpiceError(f"corner {name!r} in {where} has params = {params!r}, not a table")
+    for key, value in params.items():
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise SpiceError(f"corner {name!r} in {where} has the parameter {key} = {value!r}, not a number")
+        if key == "vdd":
+            raise SpiceError(f"corner {name!r} in {where} sets vdd among its params, where it is the corner's own key")
     return entry
+
+
+def corner_params(entry: dict) -> dict:
+    """The .param values of a run at a checked corner: vdd and the corner's own parameters."""
+    return {"vdd": entry["vdd"], **entry.get("params", {})}
 
 
 def values_table(values: str | Path) -> list[dict]:

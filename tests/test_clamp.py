@@ -91,7 +91,7 @@ def hand_figure(folder, junctions=None):
     corner = corner_of(CORNER)
     print(f"{CORNER}: {corner['process']}, {corner['vdd']} V, {corner['temp']} C")
     output = spice.run(off_device_deck(junctions), folder, corner["process"], corner["temp"],
-                       params={"vdd": corner["vdd"]})
+                       params=spice.corner_params(corner))
     hand = 0.0
     for name, device, width in OFF_DEVICES:
         per_um = spice.figures(output, [f"{name.lower()}_pa_um"])[f"{name.lower()}_pa_um"]

@@ -158,7 +158,7 @@ def test_sleep_row_sees_the_virtual_ground_tied_to_true_ground(tmp_path):
               "print sleep_na on_na tied_na clean_ratio tied_ratio", ".endc", ".end", ""]
     corner_entry = handcalc.corner(corner_name)
     output = spice.run("\n".join(lines), tmp_path / "tied", corner_entry["process"], corner_entry["temp"],
-                       params={"vdd": corner_entry["vdd"]})
+                       params=spice.corner_params(corner_entry))
     found = spice.figures(output, ["sleep_na", "on_na", "tied_na", "clean_ratio", "tied_ratio"])
     print(f"{corner_name}: sleep {found['sleep_na']:.5f} nA, on {found['on_na']:.3f} nA, tied {found['tied_na']:.3f} nA")
     print(f"  gating_ratio clean {found['clean_ratio']:.3g}, tied {found['tied_ratio']:.3g}, limit {SLEEP_LIMIT}")

@@ -286,6 +286,14 @@ def test_corner_of_the_limits_file():
     assert (entry["process"], entry["vdd"], entry["temp"], entry.get("res")) == ("ss", 1.6, 100, "high")
 
 
+@pytest.mark.parametrize("name, period", [("ss_100C_1v60", 16e-9), ("tt_025C_1v80", 10e-9), ("ff_100C_1v95", 10e-9)])
+def test_corner_parameters_reach_a_run(name, period):
+    entry = handcalc.corner(name)
+    params = spice.corner_params(entry)
+    print(f"{name}: run parameters {params}")
+    assert params == {"vdd": entry["vdd"], "clock_period": period}
+
+
 @pytest.mark.parametrize("text, why", [
     ('[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n', "not in"),
     ('[[corner]]\nname = "ss_x"\nprocess = "ss"\ntemp = 25\n', "vdd = None"),
@@ -293,6 +301,14 @@ def test_corner_of_the_limits_file():
     ('[[corner]]\nname = "ss_x"\nprocess = "ss"\nvdd = 0\ntemp = 25\n', "not above 0"),
     ('[[corner]]\nname = "ss_x"\nvdd = 1.6\ntemp = 25\n', "no process"),
     ('[[corner]]\nname = "ss_x"\nprocess = "ss"\nvdd = 1.6\ntemp = 25\n' * 2, "2 times"),
+    ('[[corner]]\nname = "ss_x"\nprocess = "ss"\nvdd = 1.6\ntemp = 25\nparams = 16e-9\n', "not a table"),
+    ('[[corner]]\nname = "ss_x"\nprocess = "ss"\nvdd = 1.6\ntemp = 25\nparams = {clock_period = "16n"}\n',
+     "clock_period = '16n'"),
+    ('[[corner]]\nname = "ss_x"\nprocess = "ss"\nvdd = 1.6\ntemp = 25\nparams = {clock_period = nan}\n',
+     "clock_period = nan"),
+    ('[[corner]]\nname = "ss_x"\nprocess = "ss"\nvdd = 1.6\ntemp = 25\nparams = {clock_period = true}\n',
+     "clock_period = True"),
+    ('[[corner]]\nname = "ss_x"\nprocess = "ss"\nvdd = 1.6\ntemp = 25\nparams = {vdd = 1.8}\n', "vdd among"),
     ('title = "no corners"\n', "no \\[\\[corner\\]\\]"),
     ('[[corner]\n', "can't read"),
 ])
