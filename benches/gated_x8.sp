@@ -4,6 +4,7 @@
 * on-resistance and off current of footer_x8 alone.
 
 .param tedge = 100p
+.csparam period = {clock_period}
 
 * true rails
 vvpwr vpwr 0 {vdd}
@@ -12,24 +13,22 @@ vvss vss 0 0
 * Switch control. It is low in the operating point, so that the wake run starts from the switch-off state.
 vsleep sleep_b 0 PULSE(0 {vdd} 1n {tedge} {tedge} 1 2)
 
-* chain inputs, one source each so that a chain can be held idle; an edge every 10 ns
-va0 A0 0 PULSE(0 {vdd} 1n {tedge} {tedge} {10n-tedge} 20n)
-va1 A1 0 PULSE(0 {vdd} 1n {tedge} {tedge} {10n-tedge} 20n)
-va2 A2 0 PULSE(0 {vdd} 1n {tedge} {tedge} {10n-tedge} 20n)
-va3 A3 0 PULSE(0 {vdd} 1n {tedge} {tedge} {10n-tedge} 20n)
-va4 A4 0 PULSE(0 {vdd} 1n {tedge} {tedge} {10n-tedge} 20n)
-va5 A5 0 PULSE(0 {vdd} 1n {tedge} {tedge} {10n-tedge} 20n)
-va6 A6 0 PULSE(0 {vdd} 1n {tedge} {tedge} {10n-tedge} 20n)
-va7 A7 0 PULSE(0 {vdd} 1n {tedge} {tedge} {10n-tedge} 20n)
-va8 A8 0 PULSE(0 {vdd} 1n {tedge} {tedge} {10n-tedge} 20n)
-va9 A9 0 PULSE(0 {vdd} 1n {tedge} {tedge} {10n-tedge} 20n)
-va10 A10 0 PULSE(0 {vdd} 1n {tedge} {tedge} {10n-tedge} 20n)
-va11 A11 0 PULSE(0 {vdd} 1n {tedge} {tedge} {10n-tedge} 20n)
-va12 A12 0 PULSE(0 {vdd} 1n {tedge} {tedge} {10n-tedge} 20n)
-va13 A13 0 PULSE(0 {vdd} 1n {tedge} {tedge} {10n-tedge} 20n)
+* chain inputs, one source each so that a chain can be held idle; an edge every clock period
+va0 A0 0 PULSE(0 {vdd} 1n {tedge} {tedge} {clock_period-tedge} {2*clock_period})
+va1 A1 0 PULSE(0 {vdd} 1n {tedge} {tedge} {clock_period-tedge} {2*clock_period})
+va2 A2 0 PULSE(0 {vdd} 1n {tedge} {tedge} {clock_period-tedge} {2*clock_period})
+va3 A3 0 PULSE(0 {vdd} 1n {tedge} {tedge} {clock_period-tedge} {2*clock_period})
+va4 A4 0 PULSE(0 {vdd} 1n {tedge} {tedge} {clock_period-tedge} {2*clock_period})
+va5 A5 0 PULSE(0 {vdd} 1n {tedge} {tedge} {clock_period-tedge} {2*clock_period})
+va6 A6 0 PULSE(0 {vdd} 1n {tedge} {tedge} {clock_period-tedge} {2*clock_period})
+va7 A7 0 PULSE(0 {vdd} 1n {tedge} {tedge} {clock_period-tedge} {2*clock_period})
+va8 A8 0 PULSE(0 {vdd} 1n {tedge} {tedge} {clock_period-tedge} {2*clock_period})
+va9 A9 0 PULSE(0 {vdd} 1n {tedge} {tedge} {clock_period-tedge} {2*clock_period})
+va10 A10 0 PULSE(0 {vdd} 1n {tedge} {tedge} {clock_period-tedge} {2*clock_period})
+va11 A11 0 PULSE(0 {vdd} 1n {tedge} {tedge} {clock_period-tedge} {2*clock_period})
 
 * the slice
-xslice A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 Z0 Z1 Z2 Z3 Z4 Z5 Z6 Z7 Z8 Z9 Z10 Z11 Z12 Z13 sleep_b vgnd vpwr vss gusset__slice_footer_x8
+xslice A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 Z0 Z1 Z2 Z3 Z4 Z5 Z6 Z7 Z8 Z9 Z10 Z11 sleep_b vgnd vpwr vss gusset__slice_footer_x8
 
 * footer_x8 alone, switched on with 50 mV across it, and switched off with the full supply across it
 vfooteron footeron 0 0.05
@@ -41,7 +40,7 @@ xfooteroff 0 footeroff vpwr 0 gusset__footer_x8
 * One chain more on the slice's virtual ground, for the run that tries one chain past the rated block. Its resistor
 * to the rail stays open in every other run, and it has a supply of its own so that it never counts as the slice's.
 vprobe probe_vpwr 0 {vdd}
-vpa pa 0 PULSE(0 {vdd} 1n {tedge} {tedge} {10n-tedge} 20n)
+vpa pa 0 PULSE(0 {vdd} 1n {tedge} {tedge} {clock_period-tedge} {2*clock_period})
 rprobe probe_vgnd vgnd 1e15
 xp0 pa probe_vgnd vss probe_vpwr probe_vpwr p1 gusset__inv_1
 xp1 p1 probe_vgnd vss probe_vpwr probe_vpwr p2 gusset__inv_1
@@ -61,7 +60,7 @@ xp14 p14 probe_vgnd vss probe_vpwr probe_vpwr p15 gusset__inv_1
 xp15 p15 probe_vgnd vss probe_vpwr probe_vpwr pz gusset__inv_1
 
 * The kit's inverter on true rails, one with its input low and one with it high, each on a supply of its own.
-* The control section scales their currents by the slice's 224 inv_1. ngspice drops an instance multiplier
+* The control section scales their currents by the slice's inv_1 count. ngspice drops an instance multiplier
 * inside the kit's device subcircuits, and 448 idle copies would double the time of every transient.
 vkitlow kitlow 0 {vdd}
 vkithigh kithigh 0 {vdd}
@@ -71,8 +70,18 @@ xkithigh kithigh 0 0 kithigh kithigh kithighy sky130_fd_sc_hd__inv_1
 .control
 * Keep figures in shell variables, which outlive the plot of each analysis. Vectors made before the first
 * analysis, such as chains, stay visible in every plot.
-let chains = 14
+let chains = 12
 let cells = 16 * chains
+set sources = ( va0 va1 va2 va3 va4 va5 va6 va7 va8 va9 va10 va11 )
+
+* Take the corner's clock period: every input moves once a period, and a run holds two periods after the
+* first edge at 1 ns
+let width = period - 100p
+let cycle = 2 * period
+let stop = cycle + 1n
+set width = $&width
+set cycle = $&cycle
+set stop = $&stop
 
 * sleep, inputs low
 op
@@ -89,8 +98,8 @@ set rail_sleep = $&rail_sleep
 set kit_mean = $&kit_mean
 
 * sleep, inputs high
-foreach source va0 va1 va2 va3 va4 va5 va6 va7 va8 va9 va10 va11 va12 va13
-  alter $source pulse = [ $supply $supply 1n 100p 100p 9.9n 20n ]
+foreach source $sources
+  alter $source pulse = [ $supply $supply 1n 100p 100p $width $cycle ]
 end
 op
 let sleep_high = -i(vvpwr)
@@ -101,22 +110,22 @@ alter vsleep pulse = [ $supply $supply 1n 100p 100p 1 2 ]
 op
 let on_high = -i(vvpwr)
 set on_high = $&on_high
-foreach source va0 va1 va2 va3 va4 va5 va6 va7 va8 va9 va10 va11 va12 va13
-  alter $source pulse = [ 0 0 1n 100p 100p 9.9n 20n ]
+foreach source $sources
+  alter $source pulse = [ 0 0 1n 100p 100p $width $cycle ]
 end
 op
 let on_low = -i(vvpwr)
 set on_low = $&on_low
 
 * Run the rated block: every chain clocked, the probe chain idle and open
-foreach source va0 va1 va2 va3 va4 va5 va6 va7 va8 va9 va10 va11 va12 va13
-  alter $source pulse = [ 0 $supply 1n 100p 100p 9.9n 20n ]
+foreach source $sources
+  alter $source pulse = [ 0 $supply 1n 100p 100p $width $cycle ]
 end
-alter vpa pulse = [ 0 0 1n 100p 100p 9.9n 20n ]
-tran 20p 21n
-meas tran vgnd_max max v(vgnd) from=1n to=21n
-meas tran ground_peak max i(vvss) from=1n to=21n
-meas tran ground_mean avg i(vvss) from=1n to=21n
+alter vpa pulse = [ 0 0 1n 100p 100p $width $cycle ]
+tran 20p $stop
+meas tran vgnd_max max v(vgnd) from=1n to=$stop
+meas tran ground_peak max i(vvss) from=1n to=$stop
+meas tran ground_mean avg i(vvss) from=1n to=$stop
 let bounce_mv = 1000 * vgnd_max
 let peak_ratio = ground_peak / ground_mean
 let ground_mean_ua = 1e6 * ground_mean
@@ -130,9 +139,9 @@ set bounce = $&vgnd_max
 let rated = 0
 if $bounce < 0.05
   alter rprobe resistance = 1e-3
-  alter vpa pulse = [ 0 $supply 1n 100p 100p 9.9n 20n ]
-  tran 20p 21n
-  meas tran next_max max v(vgnd) from=1n to=21n
+  alter vpa pulse = [ 0 $supply 1n 100p 100p $width $cycle ]
+  tran 20p $stop
+  meas tran next_max max v(vgnd) from=1n to=$stop
   let next_mv = 1000 * next_max
   print next_mv
   if next_max < 0.05
@@ -141,7 +150,7 @@ if $bounce < 0.05
     let rated = 16 * chains
   end
   alter rprobe resistance = 1e15
-  alter vpa pulse = [ 0 0 1n 100p 100p 9.9n 20n ]
+  alter vpa pulse = [ 0 0 1n 100p 100p $width $cycle ]
 else
   let guess = floor(chains * 0.05 / vgnd_max)
   if guess < 1
@@ -156,16 +165,16 @@ else
   set halving = 0
   while $fails - $holds > 1
     let index = 0
-    foreach source va0 va1 va2 va3 va4 va5 va6 va7 va8 va9 va10 va11 va12 va13
+    foreach source $sources
       if index < $trial
-        alter $source pulse = [ 0 $supply 1n 100p 100p 9.9n 20n ]
+        alter $source pulse = [ 0 $supply 1n 100p 100p $width $cycle ]
       else
-        alter $source pulse = [ 0 0 1n 100p 100p 9.9n 20n ]
+        alter $source pulse = [ 0 0 1n 100p 100p $width $cycle ]
       end
       let index = index + 1
     end
-    tran 20p 21n
-    meas tran trial_max max v(vgnd) from=1n to=21n
+    tran 20p $stop
+    meas tran trial_max max v(vgnd) from=1n to=$stop
     let trial_mv = 1000 * trial_max
     print trial_mv
     if trial_max < 0.05
@@ -187,8 +196,8 @@ let rated_cells = rated
 print rated_cells
 
 * Wake: inputs low, the switch closing at 1 ns from the switch-off operating point
-foreach source va0 va1 va2 va3 va4 va5 va6 va7 va8 va9 va10 va11 va12 va13
-  alter $source pulse = [ 0 0 1n 100p 100p 9.9n 20n ]
+foreach source $sources
+  alter $source pulse = [ 0 0 1n 100p 100p $width $cycle ]
 end
 alter vsleep pulse = [ 0 $supply 1n 100p 100p 1 2 ]
 tran 10p 6n

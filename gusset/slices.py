@@ -16,7 +16,7 @@ CHAIN = 16  # inv_1 cells in a chain
 TAP_EVERY = 6  # inv_1 cells between tap columns; even, so that every wire over a tap takes the high track
 
 # Chains of the rated block of each switch: the largest whole number that holds the bounce at every corner
-RATED_CHAINS = {"gusset__footer_x8": 14}
+RATED_CHAINS = {"gusset__footer_x8": 12}
 
 
 @dataclasses.dataclass
