@@ -151,17 +151,35 @@ def inverter_plan():
     return decks.plans("cell", CORNER, arcs, ["A"], (0.06,), (0.002,))[(0, 0)]
 
 
-def inverter_waves(plan, fall_delay=0.05, fall_time=0.1, rise_delay=0.08, rise_time=0.2, spike=1e-3):
-    """An ideal inverter's output and supply current after each input edge of the first copy."""
+def inverter_waves(plan, fall_delay=0.05, fall_time=0.1, rise_delay=0.08, rise_time=0.2, spike=1e-3,
+                   static=(0.0, 0.0), ringing=0.0):
+    """An ideal inverter's output and supply current after each input edge of the first copy.
+
+    static gives the steady supply current with A high and with A low, and ringing an alternating current that
+    the supply carries over the last nanosecond of each window, as ngspice's trapezoidal steps leave it.
+    """
     time = np.linspace(0, plan.stop, 200001) * NS
     first, second = (plan.input_crossing(plan.copies[0], edge) for edge in (0, 1))
     output = np.interp(time / NS, [0, first + fall_delay - fall_time / 2, first + fall_delay + fall_time / 2,
                                    second + rise_delay - rise_time / 2, second + rise_delay + rise_time / 2,
                                    plan.stop], [1.8, 1.8, 0, 0, 1.8, 1.8])
     rising = (time / NS > second + rise_delay - rise_time / 2) & (time / NS < second + rise_delay + rise_time / 2)
-    supply = -spike * rising
+    high = (time / NS > first) & (time / NS <= second)
+    supply = -spike * rising - np.where(high, static[0], static[1])
+    ends = np.zeros_like(time, dtype=bool)
+    for edge in (0, 1):
+        stop = plan.window(edge)[1]
+        ends |= (time / NS > stop - 1) & (time / NS <= stop + 0.05)
+    supply = supply + np.where(ends, ringing * (-1.0) ** np.arange(time.size), 0.0)
     source = np.zeros_like(time)
     return {"time": time, "v(out0_y)": output, "i(vs0)": supply, "i(vin0)": source}
+
+
+def measured_energy(plan, waves, leakage):
+    """The inverter's rise and fall internal energy in J, through a run's measurement and the tables."""
+    part = run.measure_plan(plan, {"Y": "!A"}, waves, leakage)
+    found = run.assemble(list(plan.arcs), plan.index_1, plan.index_2, [part])
+    return found["arcs"][0]["rise"]["energy"][0][0] * 1e-12, found["arcs"][0]["fall"]["energy"][0][0] * 1e-12
 
 
 def test_measure_plan_reads_delay_slew_and_energy():
@@ -175,9 +193,33 @@ def test_measure_plan_reads_delay_slew_and_energy():
     assert rise["delay"] == pytest.approx(0.08 * NS, rel=1e-3)
     assert fall["slew"] == pytest.approx(0.06 * NS, rel=1e-3)
     assert rise["slew"] == pytest.approx(0.12 * NS, rel=1e-3)
-    assert rise["energy"] == pytest.approx(1e-3 * 0.2e-9 * 1.8 - 0.002e-12 * 1.8**2, rel=1e-3)
-    assert found["leakage"] == [{"when": "!A", "power": pytest.approx(1.8e-3)},
-                                {"when": "A", "power": pytest.approx(3.6e-3)}]
+    assert rise["supplied"] == pytest.approx(1e-3 * 0.2e-9 * 1.8 - 0.002e-12 * 1.8**2, rel=1e-3)
+    assert fall["supplied"] == pytest.approx(0.0, abs=1e-20)
+    assert rise["settled"] == (("A", 0),) and fall["settled"] == (("A", 1),)
+    assert rise["window"] == pytest.approx((plan.half_period - decks.GUARD) * NS)
+    assert found["leakage"] == [{"when": "!A", "power": pytest.approx(1.8e-3), "state": (("A", 0),)},
+                                {"when": "A", "power": pytest.approx(3.6e-3), "state": (("A", 1),)}]
+
+
+def test_energy_leaves_out_the_operating_point_and_not_the_window_end():
+    print("an inverter that draws 10 nA with A high and 1 nA with A low, ringing by 4 uA at each window's end")
+    plan = inverter_plan()
+    window = (plan.half_period - decks.GUARD) * NS
+    leakage = {"i(vs1)": -1e-9, "i(vs2)": -10e-9}
+    spike = 1e-3 * 0.2e-9 * 1.8 - 0.002e-12 * 1.8**2
+    quiet = measured_energy(plan, inverter_waves(plan, static=(10e-9, 1e-9)), leakage)
+    ringing = measured_energy(plan, inverter_waves(plan, static=(10e-9, 1e-9), ringing=4e-6), leakage)
+    print(f"rise {quiet[0]:.4g} J and {ringing[0]:.4g} J, fall {quiet[1]:.4g} J and {ringing[1]:.4g} J")
+    assert quiet[0] == pytest.approx(spike, rel=1e-3)
+    assert abs(quiet[1]) < 1e-4 * spike
+    assert ringing[0] == pytest.approx(quiet[0], rel=1e-6)
+    assert ringing[1] == pytest.approx(quiet[1], abs=1e-6 * spike)
+
+    # Take a larger static draw at the operating point, which the energy must follow
+    print("the same run with 5 nA more at the operating point with A low")
+    louder = measured_energy(plan, inverter_waves(plan, static=(10e-9, 1e-9)), {"i(vs1)": -6e-9, "i(vs2)": -10e-9})
+    assert louder[0] == pytest.approx(quiet[0] - 5e-9 * 1.8 * window, rel=1e-6)
+    assert louder[1] == pytest.approx(quiet[1], abs=1e-6 * spike)
 
 
 def test_measure_plan_refuses_an_unsettled_output():
@@ -208,25 +250,49 @@ def test_measure_plan_refuses_missing_vectors_and_currents():
         run.measure_plan(plan, {"Y": "!A"}, inverter_waves(plan), {"i(vs1)": 0.0})
 
 
+def leakage_states(pins, power=0.0):
+    """Leakage entries of every state of the pins, each with the same power in nW."""
+    return [{"when": logic.when(state), "power": power, "state": run.state_key(state)}
+            for state in logic.states(pins)]
+
+
+def point(delay, slew, supplied, side, settled):
+    return {"delay": delay, "slew": slew, "supplied": supplied, "window": 1e-8, "settled": settled, "side": side}
+
+
 def test_assemble_takes_the_slowest_side_state_in_either_order():
     print("two side states of one arc at one point")
     arcs = [logic.Arc("B1", "Y", "negative_unate", ((("A1", 0),), (("A1", 1),)))]
-    quick = {"delay": 1e-10, "slew": 5e-11, "energy": 1e-15, "side": (("A1", 0),)}
-    slow = {"delay": 2e-10, "slew": 4e-11, "energy": 2e-15, "side": (("A1", 1),)}
+    quick = point(1e-10, 5e-11, 1e-15, (("A1", 0),), (("A1", 0), ("B1", 1)))
+    slow = point(2e-10, 4e-11, 2e-15, (("A1", 1),), (("A1", 1), ("B1", 1)))
     for order in ([quick, slow], [slow, quick]):
         part = {"points": {("B1", "Y", edge, 0, 0): order for edge in ("rise", "fall")}, "capacitance": {},
-                "leakage": []}
+                "leakage": leakage_states(["B1", "A1"], power=10.0)}
         found = run.assemble(arcs, (0.01,), (0.001,), [part])
         assert found["arcs"][0]["rise"]["delay"] == [[pytest.approx(0.2)]]
         assert found["arcs"][0]["rise"]["slew"] == [[pytest.approx(0.04)]]
-        assert found["arcs"][0]["fall"]["energy"] == [[pytest.approx(0.002)]]
+        assert found["arcs"][0]["fall"]["energy"] == [[pytest.approx(0.002 - 10e-9 * 1e-8 / 1e-12)]]
 
 
 def test_assemble_refuses_a_missing_point():
     arcs = [logic.Arc("A", "Y", "negative_unate", ((),))]
-    part = {"points": {("A", "Y", "rise", 0, 0): [{"delay": 1e-10, "slew": 1e-10, "energy": 0.0, "side": ()}]},
-            "capacitance": {}, "leakage": []}
+    part = {"points": {("A", "Y", "rise", 0, 0): [point(1e-10, 1e-10, 0.0, (), (("A", 0),))]},
+            "capacitance": {}, "leakage": leakage_states(["A"])}
     with pytest.raises(measure.MeasureError, match="fall"):
+        run.assemble(arcs, (0.01,), (0.001,), [part])
+
+
+def test_assemble_refuses_a_settled_state_without_its_operating_point():
+    print("an edge that settles into B1&!A1, with no leakage copy of that state, then one held twice")
+    arcs = [logic.Arc("B1", "Y", "negative_unate", ((("A1", 0),),))]
+    entries = [point(1e-10, 1e-10, 1e-15, (("A1", 0),), (("A1", 0), ("B1", 1)))]
+    states = [state for state in leakage_states(["B1", "A1"]) if state["when"] != "B1&!A1"]
+    part = {"points": {("B1", "Y", edge, 0, 0): entries for edge in ("rise", "fall")}, "capacitance": {},
+            "leakage": states}
+    with pytest.raises(measure.MeasureError, match="no leakage copy holds the state !A1&B1"):
+        run.assemble(arcs, (0.01,), (0.001,), [part])
+    part["leakage"] = leakage_states(["B1", "A1"]) + leakage_states(["A1", "B1"])[:1]
+    with pytest.raises(measure.MeasureError, match="twice"):
         run.assemble(arcs, (0.01,), (0.001,), [part])
 
 
@@ -242,7 +308,7 @@ def test_assemble_keeps_the_largest_capacitance_in_either_order():
 
 def test_corners_of_the_specification_and_the_kit_reference():
     names = [corner["name"] for corner in library.corners("signoff/gusset.limits.toml")]
-    assert names == ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
+    assert names == ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "ff_100C_1v95"]
     assert [corner["name"] for corner in library.corners("signoff/kitref.toml")] == ["tt_025C_1v80", "ss_100C_1v60"]
 
 

@@ -104,20 +104,52 @@ def test_charge_window_just_past_the_run_fails():
         measure.charge(time, current, 3e-9, 3e-9)
 
 
-def test_energy_takes_away_static_draw_and_load():
-    print("a supply that delivers 1 mA for 1 ns over a static 1 uA")
+def test_supplied_takes_away_the_load():
+    print("a supply that delivers 1 mA for 1 ns over a steady 1 uA")
     time = np.linspace(0, 10e-9, 10001)
     current = -1e-6 - 1e-3 * ((time > 2e-9) & (time <= 3e-9))
-    found = measure.energy(time, current, VDD, 1e-9, 9e-9)
-    assert found == pytest.approx(1e-3 * 1e-9 * VDD, rel=2e-3)
+    found = measure.supplied(time, current, VDD, 1e-9, 9e-9)
+    assert found == pytest.approx((1e-3 * 1e-9 + 1e-6 * 8e-9) * VDD, rel=2e-3)
     load = 0.5e-15
-    assert measure.energy(time, current, VDD, 1e-9, 9e-9, load) == pytest.approx(found - load * VDD**2)
+    assert measure.supplied(time, current, VDD, 1e-9, 9e-9, load) == pytest.approx(found - load * VDD**2)
 
 
-def test_energy_sense_follows_the_source_current():
+def test_supplied_sense_follows_the_source_current():
     time = np.linspace(0, 10e-9, 1001)
     sinking = 1e-3 * ((time > 2e-9) & (time <= 3e-9))
-    assert measure.energy(time, sinking, VDD, 1e-9, 9e-9) < 0
+    assert measure.supplied(time, sinking, VDD, 1e-9, 9e-9) < 0
+
+
+def test_energy_takes_away_the_static_power_over_the_window():
+    print("1.8 pJ supplied over 8 ns, with 1.8 uW of static power")
+    assert measure.energy(1.8e-12, 1.8e-6, 8e-9) == pytest.approx(1.8e-12 - 1.44e-14)
+    assert measure.energy(1.8e-12, 0.0, 8e-9) == 1.8e-12
+    assert measure.energy(-2e-15, -1e-9, 8e-9) == pytest.approx(-2e-15 + 8e-18)
+
+
+def test_energy_does_not_depend_on_the_current_at_the_window_end():
+    print("the same edge with its supply current ringing by 4 uA at the window's end, and without")
+    time = np.linspace(0, 10e-9, 10001)
+    leakage = -1e-9
+    edge = leakage - 1e-3 * ((time > 2e-9) & (time <= 3e-9))
+    ringing = edge + np.where(time > 8e-9, 4e-6 * (-1.0) ** np.arange(time.size), 0.0)
+    stop = 9e-9
+    print(f"current at the window's end: {edge[9000]:.3g} A and {ringing[9000]:.3g} A")
+    assert abs(ringing[9000] - edge[9000]) > 1e-6
+    found = [measure.energy(measure.supplied(time, current, VDD, 1e-9, stop), -leakage * VDD, stop - 1e-9)
+             for current in (edge, ringing)]
+    assert found[0] == pytest.approx(1e-3 * 1e-9 * VDD, rel=2e-3)
+    assert found[1] == pytest.approx(found[0], rel=1e-6)
+
+
+def test_energy_window_just_above_zero_passes_and_garbled_figures_fail():
+    assert measure.energy(1e-15, 1e-9, 1e-15) == pytest.approx(1e-15 - 1e-24)
+    for window in (0.0, -1e-15):
+        with pytest.raises(measure.MeasureError, match="not above zero"):
+            measure.energy(1e-15, 1e-9, window)
+    for figures in ((float("nan"), 1e-9, 1e-9), (1e-15, float("inf"), 1e-9), (1e-15, 1e-9, float("nan"))):
+        with pytest.raises(measure.MeasureError, match="not a finite number"):
+            measure.energy(*figures)
 
 
 # Settling and the slowest state

@@ -105,8 +105,8 @@ class Plan:
     def window(self, edge: int) -> tuple[float, float]:
         """The start and end in ns of the half period that holds an edge.
 
-        The window ends a little before the next edge starts, so that the current it reads there as static is
-        free of the next edge's first step.
+        The window ends a little before the next edge starts, so that the settled level and the energy that it
+        reads are free of the next edge's first step.
         """
         start = self.first_edge + edge * self.half_period
         return start, start + self.half_period - GUARD
@@ -172,8 +172,9 @@ def plans(cell: str, corner: dict, arcs: list[Arc], inputs: list[str], index_1, 
     """The runs of a cell at a corner by (row, group), with a copy for every point of every arc in every side state.
 
     The run of the capacitance point also holds a copy for each pin that moves no output, and the first run of a
-    cell with outputs a copy for each input state, whose supply current at the operating point is its leakage. A
-    switch's own leakage depends on its virtual rail, so its bench gives that figure instead.
+    cell with outputs a copy for each input state, whose supply current at the operating point is its leakage and
+    the static draw that every edge's energy leaves out. A switch's own leakage depends on its virtual rail, so its
+    bench gives that figure instead.
     """
     found = {}
     moved = {arc.pin for arc in arcs}

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import re
 from pathlib import Path
 
@@ -67,15 +68,28 @@ def charge(time, current, start: float, stop: float) -> float:
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
 
 
-def energy(time, supply_current, vdd: float, start: float, stop: float, load: float = 0.0) -> float:
-    """Energy that a supply delivers over a window, less its static draw and the load's C V^2.
+def supplied(time, supply_current, vdd: float, start: float, stop: float, load: float = 0.0) -> float:
+    """Energy that a supply delivers over a window, less the C V^2 that a rising output leaves in its load.
 
     ngspice gives a source's current into its positive terminal, so a supply that delivers reads negative.
-    The static draw is the current at the window's end, once the edge has settled.
     """
-    delivered = -charge(time, supply_current, start, stop) * vdd
-    static = -float(np.interp(stop, np.asarray(time, float), np.asarray(supply_current, float))) * vdd
-    return delivered - static * (stop - start) - load * vdd * vdd
+    return -charge(time, supply_current, start, stop) * vdd - load * vdd * vdd
+
+
+def energy(delivered: float, static: float, window: float) -> float:
+    """Internal energy of an edge: the energy supplied over its window less the static power over the window.
+
+    The static power is the supply power of the state that the edge settles into, at that state's operating
+    point. The supply current at the window's end is not used, because the transient's trapezoidal steps leave
+    it ringing by microamperes long after the edge, and that times a window of several nanoseconds outweighs
+    the energy itself.
+    """
+    for name, value in (("supplied energy", delivered), ("static power", static), ("window", window)):
+        if not math.isfinite(value):
+            raise MeasureError(f"the {name} is {value}, not a finite number")
+    if not window > 0:
+        raise MeasureError(f"the window of {window:g} s is not above zero")
+    return delivered - static * window
 
 
 class Unsettled(MeasureError):

@@ -39,8 +39,18 @@ def output_edge(function: str, side: dict, pin: str, edge: int) -> tuple[bool, i
     return after > before, after
 
 
+def state_key(state: dict) -> tuple:
+    """A state of the inputs as sorted (pin, value) pairs, the same whatever the order of the pins."""
+    return tuple(sorted(state.items()))
+
+
 def measure_plan(plan: decks.Plan, functions: dict, waves: dict, leakage: dict) -> dict:
-    """Every edge of every copy in one run: points by arc, edge and grid point, capacitances and leakage."""
+    """Every edge of every copy in one run: points by arc, edge and grid point, capacitances and leakage.
+
+    A point holds the energy that its supply delivered over the window and the input state that it settles
+    into. Its internal energy is made in assemble, which takes that state's static power from the leakage
+    copies of the cell's first run.
+    """
     vdd = plan.vdd
     if "time" not in waves:
         raise measure.MeasureError("the waveforms have no time vector")
@@ -60,7 +70,8 @@ def measure_plan(plan: decks.Plan, functions: dict, waves: dict, leakage: dict) 
             name = f"i({copy.supply})"
             if name not in leakage:
                 raise measure.MeasureError(f"{decks.describe(copy)} has no printed current")
-            states.append({"when": logic.when(dict(copy.side)), "power": -leakage[name] * vdd / 1e-9})
+            states.append({"when": logic.when(dict(copy.side)), "power": -leakage[name] * vdd / 1e-9,
+                           "state": state_key(dict(copy.side))})
             continue
 
         side = dict(copy.side)
@@ -77,8 +88,10 @@ def measure_plan(plan: decks.Plan, functions: dict, waves: dict, leakage: dict) 
                                                start, stop, decks.DELAY_THRESHOLD),
                         "slew": measure.transition(time, output, vdd, rising, start, stop, decks.SLEW_LOWER,
                                                    decks.SLEW_UPPER),
-                        "energy": measure.energy(time, vector(f"i({copy.supply})"), vdd, start, stop,
-                                                 copy.load * PF if rising else 0.0),
+                        "supplied": measure.supplied(time, vector(f"i({copy.supply})"), vdd, start, stop,
+                                                     copy.load * PF if rising else 0.0),
+                        "window": stop - start,
+                        "settled": state_key({**side, copy.pin: 1 - edge}),
                         "side": copy.side,
                     }
                     key = (copy.pin, copy.output, "rise" if rising else "fall", copy.row, copy.column)
@@ -102,6 +115,24 @@ def measure_plan(plan: decks.Plan, functions: dict, waves: dict, leakage: dict) 
     return {"points": points, "capacitance": capacitance, "leakage": states}
 
 
+def static_power(states: list[dict]) -> dict[tuple, float]:
+    """The supply power in W of each input state at its operating point, from the leakage copies."""
+    found = {}
+    for state in states:
+        if state["state"] in found:
+            raise measure.MeasureError(f"the leakage copies hold the state {state['when']} twice")
+        found[state["state"]] = state["power"] * 1e-9
+    return found
+
+
+def internal_energy(entry: dict, static: dict[tuple, float]) -> float:
+    """A point's internal energy in J, less the static power of the state that it settles into."""
+    if entry["settled"] not in static:
+        raise measure.MeasureError(f"no leakage copy holds the state {logic.when(dict(entry['settled']))}, "
+                                   "which an edge settles into")
+    return measure.energy(entry["supplied"], static[entry["settled"]], entry["window"])
+
+
 def assemble(arcs: list, index_1, index_2, parts: list[dict]) -> dict:
     """Tables of every arc from the slowest side state at each point, with capacitances and leakage."""
     points, capacitance, states = {}, {}, []
@@ -113,6 +144,7 @@ def assemble(arcs: list, index_1, index_2, parts: list[dict]) -> dict:
             for name, value in entry.items():
                 merged[name] = max(merged.get(name, value), value)
         states += part["leakage"]
+    static = static_power(states)
 
     tables = []
     for arc in arcs:
@@ -129,7 +161,7 @@ def assemble(arcs: list, index_1, index_2, parts: list[dict]) -> dict:
                     chosen.append(measure.slowest(points[key]))
                 grid["delay"].append([entry["delay"] / NS for entry in chosen])
                 grid["slew"].append([entry["slew"] / NS for entry in chosen])
-                grid["energy"].append([entry["energy"] / PF for entry in chosen])
+                grid["energy"].append([internal_energy(entry, static) / PF for entry in chosen])
             found[direction] = grid
         tables.append(found)
     return {"arcs": tables, "capacitance": capacitance, "leakage": states}
