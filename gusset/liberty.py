@@ -1,4 +1,4 @@
-"""Liberty reader"""
+"""Liberty reader and energy table check"""
 
 from __future__ import annotations
 
@@ -210,3 +210,71 @@ def read(path: str | Path) -> Group:
         return parse(path.read_text())
     except LibertyError as error:
         raise LibertyError(f"{path}: {error}") from None
+
+
+# Bounds of the internal energy tables of a gusset library, in pJ. A falling output may read slightly below zero,
+# as the charge that the input edge couples back into the supply, which the kit's tables show as well.
+ENERGY_FLOOR = -0.010
+ENERGY_STEP = 0.005
+
+
+def energy_tables(library: Group) -> list[tuple[str, Table]]:
+    """Every rise_power and fall_power table of a library, each named by cell, pin, related pin and kind.
+
+    A table that can't be read, one with fewer than two entries in either index, or an internal_power group that
+    lacks one of its two tables fails.
+    """
+    found = []
+    for cell in library.find("cell"):
+        for pin in cell.find("pin"):
+            for group in pin.find("internal_power"):
+                related = group.attributes.get("related_pin", "")
+                for kind in ("rise_power", "fall_power"):
+                    name = f"{cell.name} {pin.name} from {related} {kind}"
+                    try:
+                        lookup = table(group.one(kind))
+                    except LibertyError as error:
+                        raise LibertyError(f"{name}: {error}") from None
+                    if len(lookup.index_1) < 2 or len(lookup.index_2) < 2:
+                        raise LibertyError(f"{name}: a table of {len(lookup.index_1)} by {len(lookup.index_2)} "
+                                           "has too few entries to judge each against its neighbours")
+                    found.append((name, lookup))
+    if not found:
+        raise LibertyError(f"library({library.name}) holds no internal energy table")
+    return found
+
+
+def stands_out(values, row: int, column: int, step: float = ENERGY_STEP) -> bool:
+    """Whether an entry lies more than step above every neighbour in its row and its column, or below every one.
+
+    An interior entry has two neighbours in its row and two in its column. An entry on an edge of the table has
+    only one in the direction that the edge cuts, and is judged against that one, so a corner entry is judged
+    against one neighbour in its row and one in its column. An entry between neighbours that lie on both sides
+    of it, as on a steep slope, does not stand out.
+    """
+    value = values[row][column]
+    neighbours = [values[row][other] for other in (column - 1, column + 1) if 0 <= other < len(values[row])]
+    neighbours += [values[other][column] for other in (row - 1, row + 1) if 0 <= other < len(values)]
+    return all(value - other > step for other in neighbours) or all(other - value > step for other in neighbours)
+
+
+def energy_faults(library: Group) -> list[str]:
+    """Every internal energy entry of a library below ENERGY_FLOOR or ENERGY_STEP clear of all its neighbours."""
+    faults = []
+    for name, lookup in energy_tables(library):
+        for row, values in enumerate(lookup.values):
+            for column, value in enumerate(values):
+                where = f"{name} at {lookup.index_1[row]:g} ns and {lookup.index_2[column]:g} pF"
+                if value < ENERGY_FLOOR:
+                    faults.append(f"{where} reads {value * 1000:.3f} fJ, below {ENERGY_FLOOR * 1000:g} fJ")
+                if stands_out(lookup.values, row, column):
+                    faults.append(f"{where} reads {value * 1000:.3f} fJ, more than {ENERGY_STEP * 1000:g} fJ off "
+                                  "every neighbour in its row and column")
+    return faults
+
+
+def check_energy(path: str | Path) -> None:
+    """Fail on a Liberty file that can't be read or whose internal energy tables hold a fault."""
+    faults = energy_faults(read(path))
+    if faults:
+        raise LibertyError(f"{path}: {len(faults)} faults in the internal energy tables: " + "; ".join(faults))
