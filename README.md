@@ -137,7 +137,7 @@ The limits are 10 nA and 10%. At tt and ff the off pfet_01v8_hvt devices of the 
 | Delay (cell_rise, cell_fall) | From the input crossing 50% of the supply to the output crossing 50%, for an ideal straight ramp into a capacitor to ground. The table's input transition is the ramp's 20% to 80% time. |
 | Slew (rise_transition, fall_transition) | The output's 20% to 80% time |
 | Side state | Every state of the other inputs in which the arc moves the output. Each table point takes the slowest. |
-| Internal energy (rise_power, fall_power) | Energy that the cell's own VPWR and VPB source delivers over the edge, less the static draw at the end of the window, less C times the supply squared where the output rises. The sum of rise and fall is the cell's own switching energy. |
+| Internal energy (rise_power, fall_power) | Energy that the cell's own VPWR and VPB source delivers over the edge's window, less C times the supply squared where the output rises, and less the leakage of the input state that the edge settles into, taken at that state's operating point, over the whole window. The sum of rise and fall is the cell's own switching energy. |
 | Pin capacitance | Charge that the input's source delivers over each edge at the third transition and load, over the supply, the largest over side states |
 | Leakage | Supply power at the operating point in each input state, and cell_leakage_power their mean |
 
@@ -150,6 +150,10 @@ Each `verilog/CELL.v` carries a specify block whose rise and fall delays are the
 ### Checks of the characteriser
 
 Sign-off simulates the tables again in its arcs check, and it passes at every corner for every cell with arcs. `tests/test_second_sim.py` runs `tests/cases/second_sim/inv_1_tt.sp`, a deck written apart from the characteriser with ngspice's own measures. At 53.1 ps and 3.57 fF it reads a falling delay of 65.36 ps against the Liberty's 65.35 ps, a rising delay of 68.36 against 68.40 ps, a rising energy of 7.70 fJ against 7.71 fJ, a leakage with A high of 4.484 nW against 4.484 nW, and a capacitance of A on its rising edge of 2.941 fF against 2.941 fF.
+
+`tests/test_energy.py` simulates inv_1, nand2_1 and clamp0_1 again at tt_025C_1v80 and ss_100C_1v60, in decks that it writes apart from the characteriser and reads with ngspice's own measures. It runs every arc in the side state that its table uses, at the largest load with the fastest and the slowest input edge, over a window three times the characteriser's, and takes the static draw from an operating point of the settled state. The 40 rise_power and fall_power entries of `build/lib` agree with it within 10% or 1 fJ, whichever is larger. The largest difference is 0.47 fJ (3.2%), on clamp0_1's falling output from A at ss_100C_1v60 and 10 ps.
+
+`gusset.liberty.check_energy` fails a gusset Liberty file that holds an internal energy below -10 fJ, or an entry that lies more than 5 fJ above every neighbour in its row and column, or more than 5 fJ below every one. Small negative energies near -2 fJ on falling outputs are real. They are the charge that the input edge couples back into the supply, and the kit's tables show them too. `tests/test_energy_tables.py` runs the check on every committed `lib/gusset__*.lib`.
 
 `signoff/kitref.toml` holds the same characteriser to the kit's own tables on sky130_fd_sc_hd__inv_1 and nand2_1 at tt_025C_1v80 and ss_100C_1v60. `make` characterises both from the kit's SPICE netlist into `build/kitref`, and `signoff run signoff/kitref.toml` compares them. The median difference from the kit's tables is 8.9% at tt and 18.7% at ss, against sign-off's bar of 25% for the kit's netlists without parasitics. The same comparison on the netlists that `signoff extract` writes with capacitance, which sign-off bars at 10%, gave 9.1% at tt and 16.7% at ss in a run of a copy of the configuration with `parasitics = "c"`, so it would fail at ss. At ss the kit's tables are about 20% slower than ngspice on falling outputs and faster on rising ones, while sign-off's own simulation of the characterised ss tables agrees with them within 0.5%. The offset lies between the kit's ss tables and its combined models, not in the characteriser.
 
@@ -170,7 +174,7 @@ Sign-off simulates the tables again in its arcs check, and it passes at every co
 | `gusset/cell.py`, `gusset/cells/` | The row frame, the logic cell frame (`logic.py`) with its low-Vt and always-on forms, and one module per cell family |
 | `gusset/views/` | LEF, Verilog, Liberty and datasheet writers |
 | `gusset/characterise/` | The characteriser: arcs from each cell's function, run plans and decks, waveform measurements, and the runs with their worker pool |
-| `gusset/liberty.py` | A Liberty reader, for the kit's tables, the Verilog delays and the datasheets |
+| `gusset/liberty.py` | A Liberty reader, for the kit's tables, the Verilog delays and the datasheets, and the check of the internal energy tables |
 | `gusset/slices.py` | The rated slices of the switches, with their layout, LEF and schematic |
 | `gusset/matrix.py` | The FET test structures that `python -m gusset fets` writes to `build/fet` |
 | `gusset/handcalc.py` | The footer's hand resistance and off current, from its drawing, one-device runs and the sheet and contact resistances of the rule table |
