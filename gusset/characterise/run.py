@@ -48,7 +48,7 @@ def measure_plan(plan: decks.Plan, functions: dict, waves: dict, leakage: dict) 
     """Every edge of every copy in one run: points by arc, edge and grid point, capacitances and leakage.
 
     A point holds the energy that its supply delivered over the window and the input state that it settles
-    into. Its internal energy is made in assemble, which takes that state's static power from the leakage
+    into. assemble works out its internal energy, taking that state's static power from the leakage
     copies of the cell's first run.
     """
     vdd = plan.vdd

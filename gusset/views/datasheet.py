@@ -540,9 +540,9 @@ def timing_section(name, entry, own, kit_arcs, cells, peer_cells, libraries, kit
         f"a typical edge, and at output loads of {loads_text()}, interpolated between the grid points of each "
         "table. Delay is cell_rise and cell_fall, output slew is rise_transition and fall_transition, internal "
         "energy is rise_power plus fall_power of the arc, and leakage is cell_leakage_power. "
-        f"The internal energy of {name} is the energy that its VPWR and VPB supply delivers over an edge, less the "
-        "energy that a rising output leaves in its load and the leakage of the state that the edge settles into, "
-        "taken at that state's operating point.",
+        f"The internal energy of {name} is the energy that its VPWR and VPB supply delivers over an edge's window, "
+        "less the energy that a rising output leaves in its load and less the leakage over that window of the input "
+        "state that the edge settles into, taken at that state's operating point.",
         "",
         f"The gusset figures come from {', '.join(str(libraries[corner].path) for corner in CORNERS)}, which "
         f"{CHARACTERISER} writes from the netlist of `signoff extract signoff/gusset.toml {name}`. The kit's "
