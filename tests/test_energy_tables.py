@@ -134,6 +134,17 @@ def test_two_outliers_in_either_order_both_fail():
         assert "0.01 ns and 0.001 pF" in found[0] and "0.04 ns and 0.004 pF" in found[1]
 
 
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "Two bad entries side by side are each other's neighbour, so neither lies more than 5 fJ clear of all its "
+    "neighbours; the old ff_n40C_1v95 tables held such a pair in clamp0_1 (40.85 and 38.09 fJ where the row read "
+    "12 to 14 fJ)"))
+def test_two_adjacent_outliers_fail():
+    print("two entries 25 fJ above the rest, side by side at the end of a row")
+    found = faults(grid({(0, SIZE - 2): BASE + 0.025, (0, SIZE - 1): BASE + 0.025}))
+    assert len(found) == 2
+
+
 # Missing or garbled tables
 
 GARBLED = {
