@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from gusset import handcalc, rules, spice
-from gusset.cells.switches import footer, footer_x8
+from gusset.cells.switches import footer, footer_x8, least_sites
 from gusset.drawing import Box, Drawing
 from gusset.handcalc import HandError
 from gusset.slices import Placement, Slice, build_slice, quadrants
@@ -216,7 +216,7 @@ def test_footer_x8_columns():
 
 def test_footer_x4_against_x8():
     """Drawn with half the fingers at the same height, every cut of a column carries twice the current."""
-    x8, x4 = footer_x8(), footer("gusset__footer_x4", fingers=4, sites=8)
+    x8, x4 = footer_x8(), footer("gusset__footer_x4", fingers=4, sites=least_sites(4))
     for name in ("drain", "source"):
         ohms8, ohms4 = (handcalc.licon_resistance(cell, name, "nominal") for cell in (x8, x4))
         print(f"{name} licons: x8 {ohms8:.4f}, x4 {ohms4:.4f} ohm")
@@ -341,7 +341,7 @@ def test_garbled_extraction(tmp_path, lines, why):
 # Device runs
 
 def test_channel_of_x4_is_twice_x8(tmp_path):
-    x8, x4 = footer_x8(), footer("gusset__footer_x4", fingers=4, sites=8)
+    x8, x4 = footer_x8(), footer("gusset__footer_x4", fingers=4, sites=least_sites(4))
     ohms8 = handcalc.channel_resistance(x8, "tt_025C_1v80", tmp_path / "x8")
     ohms4 = handcalc.channel_resistance(x4, "tt_025C_1v80", tmp_path / "x4")
     print(f"tt_025C_1v80 channel: x8 {ohms8:.3f} ohm, x4 {ohms4:.3f} ohm")

@@ -7,7 +7,7 @@ import pytest
 
 from gusset import rules as rule_table
 from gusset.cells import CELLS
-from gusset.cells.switches import footer
+from gusset.cells.switches import Fingers, footer, least_sites
 from gusset.drawing import Box, nm
 from rule_edits import with_values
 
@@ -17,11 +17,15 @@ from connectivity import touching
 ROOT = Path(__file__).resolve().parents[1]
 RULES = rule_table.load()
 NAME = "gusset__footer_x8"
-FINGERS, SITES, LENGTH = 8, 12, 0.18
+FINGERS, SITES, LENGTH = 8, 14, 0.18
 
 # Cuts and the layers each joins, through metal only: a diffusion would join sources to drains
 CUTS = {"mcon": {"li1", "met1"}, "via": {"met1", "met2"}}
 METALS = {"li1", "met1", "met2"}
+
+# Cuts and layers with the taps added, for the well ties
+TAP_CUTS = {**CUTS, "licon": {"tap", "li1"}}
+TAP_METALS = METALS | {"tap"}
 
 
 def rule(name):
@@ -48,6 +52,33 @@ def metal_net(cell, start):
     return {shapes[index] for index in found}
 
 
+def tap_net(cell, start):
+    """Every tap, metal and cut joined to the start shapes, through taps and metal."""
+    shapes = [(layer, box) for layer, box in cell.drawing.shapes if layer in TAP_METALS or layer in TAP_CUTS]
+    found = connectivity.reach(shapes, [shapes.index(shape) for shape in start], TAP_METALS, TAP_CUTS)
+    return {shapes[index] for index in found}
+
+
+def gap(first, second):
+    """The distance between two boxes, 0 where they touch or overlap."""
+    across = max(0, first.left - second.right, second.left - first.right)
+    up = max(0, first.bottom - second.top, second.bottom - first.top)
+    return (across ** 2 + up ** 2) ** 0.5
+
+
+def band():
+    """The heights that a row cell's nwell covers about the middle rail, the lower row unflipped."""
+    return rule("row.nwell.bottom"), 2 * rule("site.unithd.height") - rule("row.nwell.bottom")
+
+
+def ntaps_of(cell):
+    return [box for box in cell.drawing.on("tap") if any(inside(box, well) for well in cell.drawing.on("nwell"))]
+
+
+def ptaps_of(cell):
+    return [box for box in cell.drawing.on("tap") if box not in ntaps_of(cell)]
+
+
 def straps_over(cell, stripe):
     """The met1 straps centred on a stripe, bottom first."""
     return sorted((box for box in cell.drawing.on("met1") if box.center_x == stripe.center_x and box.width < cell.width),
@@ -60,16 +91,83 @@ def test_size_and_site(cell):
     print(f"{NAME}: {cell.width} by {cell.height} nm on {cell.site}, {cell.sites} sites")
     assert cell.site == "gusset_switch"
     assert cell.sites == SITES
-    assert cell.width == SITES * rule("site.unithd.width") == 5520
+    assert cell.width == SITES * rule("site.unithd.width") == 6440
     assert cell.height == 2 * rule("site.unithd.height") == 5440
     assert cell.drawing.on("boundary") == [Box(0, 0, cell.width, cell.height)]
     assert cell.drawing.on("areaid.sc") == [Box(0, 0, cell.width, cell.height)]
 
 
-def test_no_nwell(cell):
-    print(f"{NAME}: no nwell is drawn, in the drawing or the GDS")
-    assert cell.drawing.on("nwell") == []
-    assert cell.gds().get_polygons(layer=64, datatype=20) == []
+def test_least_sites_from_the_rules():
+    print(f"{NAME}: the fewest sites that hold the diffusion with nwell.1 and difftap.9 at each side")
+    diffusion = Fingers(FINGERS, RULES).device.diffusion.width
+    need = diffusion + 2 * (rule("nwell.1") + rule("difftap.9"))
+    site = rule("site.unithd.width")
+    print(f"  diffusion {diffusion} nm, {need} nm in all, {site} nm a site")
+    assert least_sites(FINGERS) == -(-need // site) == SITES
+    assert (SITES - 1) * site < need <= SITES * site
+
+
+@pytest.mark.parametrize("edits, sites", [({}, SITES), ({"nwell_1": 0.9}, SITES + 1), ({"difftap_9": 0.4}, SITES + 1)])
+def test_least_sites_follow_the_rules(edits, sites):
+    print(f"least sites with {edits or 'the table'}: {sites}")
+    rules = with_values(**edits)
+    assert least_sites(FINGERS, rules) == sites
+    made = footer("probe", fingers=FINGERS, sites=sites, rules=rules)
+    wells = sorted(made.drawing.on("nwell"), key=lambda box: box.left)
+    assert min(box.width for box in wells) >= nm(rules["nwell.1"])
+    diffusion = made.drawing.on("diff")[0]
+    assert min(gap(diffusion, box) for box in wells) >= nm(rules["difftap.9"])
+
+
+def test_nwell_only_in_the_side_columns(cell):
+    low, high = band()
+    print(f"{NAME}: nwell in one column at each side, at least nwell.1 wide, from its edge, over {low} to {high} nm")
+    wells = sorted(cell.drawing.on("nwell"), key=lambda box: box.left)
+    assert len(wells) == 2
+    left, right = wells
+    assert left.left == 0 and right.right == cell.width
+    for well in wells:
+        assert well.width >= rule("nwell.1"), well
+        assert well.bottom <= low and well.top >= high, well
+    assert right.left - left.right >= rule("nwell.2a")
+
+    # Check the GDS holds those columns and no other nwell
+    polygons = cell.gds().get_polygons(layer=64, datatype=20)
+    boxes = sorted(tuple(round(value * 1000) for corner in polygon.bounding_box() for value in corner) for polygon in polygons)
+    assert len(polygons) == 2 and all(len(polygon.points) == 4 for polygon in polygons)
+    assert boxes == [(box.left, box.bottom, box.right, box.top) for box in wells]
+
+
+def test_columns_clear_of_the_fingers(cell):
+    print(f"{NAME}: the n+ diffusion keeps difftap.9 from both columns, and the p-tap keeps difftap.11")
+    diffusion = cell.drawing.on("diff")[0]
+    wells = cell.drawing.on("nwell")
+    nearest = min(gap(diffusion, well) for well in wells)
+    print(f"  diffusion to nwell {nearest:.0f} nm (difftap.9 = {rule('difftap.9')} nm)")
+    assert nearest >= rule("difftap.9")
+    for tap in ptaps_of(cell):
+        assert min(gap(tap, well) for well in wells) >= rule("difftap.11"), tap
+
+
+def test_ntap_in_each_column_tied_to_vpwr(cell):
+    print(f"{NAME}: each column holds an n-tap in nsdm, difftap.10 inside the nwell, joined to the VPWR rail through metal")
+    wells = cell.drawing.on("nwell")
+    ntaps = ntaps_of(cell)
+    assert len(ntaps) == len(wells) == 2
+    for well in wells:
+        held = [tap for tap in ntaps if inside(tap, well)]
+        assert len(held) == 1, well
+        assert inside(held[0].grown(rule("difftap.10")), well)
+        assert any(inside(held[0].grown(rule("nsd.5b")), box) for box in cell.drawing.on("nsdm"))
+        assert not any(held[0].overlaps(box) for box in cell.drawing.on("psdm"))
+
+    # Check the VPWR rail reaches both n-taps and nothing of another pin
+    pins = pins_of(cell)
+    net = tap_net(cell, pins["VPWR"].shapes)
+    assert {("tap", tap) for tap in ntaps} <= net
+    assert not any(("tap", tap) in net for tap in ptaps_of(cell))
+    for other in ("SLEEP_B", "VGND", "VSS"):
+        assert not net & set(pins[other].shapes), other
 
 
 # Devices
@@ -107,9 +205,10 @@ def test_diffusion_clears_the_gate_bar(edits):
     cell = footer("probe", fingers=FINGERS, sites=SITES, rules=rules)
     diffusion = cell.drawing.on("diff")[0]
 
-    # Take the bar as the poly that stops short of the diffusion; the necks up to each gate touch it
+    # Take the bar as the poly that stops short of the diffusion, whose necks up to each gate touch it, and the
+    # licons under the gates, not the p-tap's
     bar = max(box.top for box in cell.drawing.on("poly") if box.top < diffusion.bottom)
-    licon = max(box.top for box in cell.drawing.on("licon") if box.top < diffusion.bottom)
+    licon = max(box.top for box in cell.drawing.on("licon") if box.top < diffusion.bottom and box.center_x in cell.gates)
     assert diffusion.bottom - bar >= nm(rules["poly.4"])
     assert diffusion.bottom - licon >= nm(rules["licon.14"])
     print(f"  poly gap {diffusion.bottom - bar} nm, licon gap {diffusion.bottom - licon} nm")
@@ -185,6 +284,23 @@ def test_vias_only_on_source_straps(cell):
     assert covered == set(vias)
 
 
+def test_vss_joins_end_on_a_tap_strap(cell):
+    print(f"{NAME}: the met2 joins on the outer edges cover every VSS bar and end on the edges of a tap_vgnd's VNB strap")
+    tap = CELLS["gusset__tap_vgnd"].make()
+    strap = next(box for pin in tap.pins if pin.name == "VNB" for layer, box in pin.shapes if layer == "met2")
+    site = rule("site.unithd.width")
+    bars = [box for box in cell.drawing.on("met2") if box.height == cell.height]
+    assert len(bars) == FINGERS // 2 + 1
+    for y in (0, cell.height):
+        joins = [box for box in cell.drawing.on("met2") if box.bottom <= y <= box.top and box.width > bars[0].width]
+        assert len(joins) == 1, y
+        join = joins[0]
+        print(f"  join at y = {y}: {join.left} to {join.right} nm, strap {strap.left} to {strap.right} nm in its site")
+        assert (join.left - strap.left) % site == 0 and (join.right - strap.right) % site == 0
+        assert join.left <= min(box.left for box in bars) and join.right >= max(box.right for box in bars)
+        assert 0 <= join.left and join.right <= cell.width
+
+
 # Edges
 
 def test_li1_clear_of_the_outer_edges(cell):
@@ -201,14 +317,20 @@ def test_li1_clear_of_the_outer_edges(cell):
 
 
 def test_ptap_in_psdm_on_the_last_source(cell):
-    print(f"{NAME}: the p-tap lies psd.5a inside psdm, outside nsdm, on the right of the diffusion and tied to the last source stripe")
-    taps = cell.drawing.on("tap")
+    print(f"{NAME}: the p-tap lies psd.5a inside psdm, outside nsdm, right of the diffusion below the right column, "
+          "and tied to the last source stripe")
+    taps = ptaps_of(cell)
     assert len(taps) == 1
     tap = taps[0]
     enclosure = rule("psd.5a")
     assert any(inside(tap.grown(enclosure), box) for box in cell.drawing.on("psdm"))
     assert not any(tap.overlaps(box) for box in cell.drawing.on("nsdm"))
     assert tap.left > cell.drawing.on("diff")[0].right
+    assert tap.top <= band()[0] - rule("difftap.11")
+
+    # Check nsdm alone meets both sides, whatever a neighbour's bands are
+    for psdm in cell.drawing.on("psdm"):
+        assert psdm.left > 0 and cell.width - psdm.right >= rule("nsd.1"), psdm
 
     # Check li1 alone joins the tap's licons to the last stripe
     last = cell.stripes[-1]
@@ -229,14 +351,14 @@ def test_ptap_in_psdm_on_the_last_source(cell):
 
 # Refusals
 
-@pytest.mark.parametrize("fingers, sites", [(9, 12), (8, 11)])
+@pytest.mark.parametrize("fingers, sites", [(9, SITES), (8, SITES - 1)])
 def test_too_many_fingers_refused(fingers, sites):
     print(f"{fingers} fingers on {sites} sites is refused")
     with pytest.raises(ValueError, match="do not fit"):
         footer("probe", fingers=fingers, sites=sites)
 
 
-@pytest.mark.parametrize("fingers, sites", [(8, 12), (9, 13)])
+@pytest.mark.parametrize("fingers, sites", [(8, SITES), (9, SITES + 1)])
 def test_fingers_that_fit_are_built(fingers, sites):
     print(f"{fingers} fingers on {sites} sites is built")
     cell = footer("probe", fingers=fingers, sites=sites)

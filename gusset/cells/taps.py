@@ -44,7 +44,7 @@ def tap_vgnd(rules=None):
     cell.drawing.include(ntap)
 
     # Widen the nwell past the sides to nwell.1, and to difftap.10 around the n-tap, up to the VPWR edge so that
-    # stacked taps merge. A tap beside a switch, which has no nwell, keeps nwell.1 on its own.
+    # stacked taps merge. A tap with no nwell beside it, at the end of a row, keeps nwell.1 on its own.
     reach = ntap.bounds("tap").grown(cell.rule("difftap.10"))
     side = snap(max(0, (cell.rule("nwell.1") - width + 1) // 2), up=True)
     cell.drawing.add("nwell", Box(min(reach.left, -side), cell.rule("row.nwell.bottom"), max(reach.right, width + side), height))
