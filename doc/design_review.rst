@@ -217,14 +217,19 @@ Findings of the design review
      - Minor
      - With the middle nwell kept, difftap.9 leaves at most 0.73 um of finger
        in each half-row, well short of a 2 um finger.
-     - The footer has no middle nwell, which lets each finger run about
-       4 um long beneath the middle rail. Every nwell segment between footer
-       columns then needs a tap of its own within 15 um.
-     - footer_x8 draws no nwell, and its fingers run 4.59 um under the
-       middle rail. ``tests/test_switches.py`` checks that the cell holds no
-       nwell and the finger width. The slice puts a tap_vgnd at both ends of
-       each quarter and after every 6 inv_1, and ``tests/test_abutment.py``
-       lays footer row pairs with their taps through the kit's KLayout deck.
+     - The footer has no middle nwell over its fingers, which lets each
+       finger run about 4 um long beneath the middle rail. At each side it
+       draws a column of nwell under the middle rail, with an n-tap tied to
+       VPWR, reaching the cell edge, so a neighbour's nwell always joins a
+       tapped well.
+     - footer_x8's fingers run 4.59 um under the middle rail, between two
+       nwell columns of 0.84 um that keep 0.34 um from the diffusion, so the
+       cell is 14 sites wide. ``tests/test_switches.py`` checks the finger
+       width, that nwell lies only in the two columns, each reaching its
+       edge and spanning the rows' nwell band, and that each column's n-tap
+       joins VPWR through metal. The abutment check of
+       ``signoff run signoff/gusset.toml`` sets row cells between footer
+       columns and passes with no pending row.
 
 Second design review of the plan
 --------------------------------
@@ -318,14 +323,12 @@ R4 from the sides of a cell to its VPWR edge.
        end. A partial hvtp patch in the corners of the low-Vt cell was tried.
        It only moves the fault from one row to the other, because the two
        rows' patches meet at any site offset.
-     - ``tests/test_abutment.py`` lays the row arrangements that a block can
-       hold, gated row pairs of gusset low-Vt cells, an always-on row of kit
-       cells and clamp0_1 across the VPWR rail, and always-on rows of kit
-       cells and clamp0_1 alone, through the kit's KLayout deck. The
-       abutment check of signoff 1.6c laid kit cells in checkerboards that a
-       block keeping this rule never holds, and its hvtp.1 and hvtp.2 items
-       stood in ``signoff/pending`` as a 'tool:' row. Since clamp0_1 joined
-       the library, that check's array passes them, so the row is gone.
+     - The abutment check of signoff 1.6c laid kit cells in checkerboards
+       that a block keeping this rule never holds, and its hvtp.1 and hvtp.2
+       items stood in ``signoff/pending`` as a 'tool:' row. Since clamp0_1
+       joined the library, that check's array passes them, so the row is
+       gone, and the check covers the rule with no array of the project's
+       own.
 
 Findings from the footer
 ------------------------
@@ -364,8 +367,7 @@ findings.
      - tap_vgnd widens its nwell past both sides to nwell.1, as the kit's
        tap cell does. The footer's diffusion keeps difftap.9 from an nwell
        that reaches 0.19 um into its sides.
-     - The drc check of ``signoff run signoff/gusset.toml``, and the footer
-       row pairs of ``tests/test_abutment.py``.
+     - The drc and abutment checks of ``signoff run signoff/gusset.toml``.
    * - **F3** Taps in the double-height abutment array
      - Minor
      - signoff's abutment array for the gusset_switch site sets row cells
@@ -373,11 +375,9 @@ findings.
        with no tap in that nwell segment, and Magic reports nwell.4 and LU.3.
        A block puts a tap_vgnd in every segment, so the array is not a
        placement that a block holds.
-     - None in the design. The row stands as a 'tool:' row.
-     - ``gusset:abutment:rows_5.44um/nwell.4`` in ``signoff/pending``, and
-       ``tests/test_abutment.py``, which lays footer row pairs with their
-       taps, a footer beside a footer and footers stacked across a rail
-       through the kit's KLayout deck.
+     - footer_x8 now draws a tapped nwell column at each side, so every
+       segment in the array holds a tap, and the 'tool:' row is gone.
+     - The abutment check of ``signoff run signoff/gusset.toml``.
 
 Findings from characterisation
 ------------------------------

@@ -26,7 +26,7 @@ All names carry the prefix `gusset__`. The footer uses nfet_01v8 at L = 0.18 um 
 | inv_1 | Y = !A | nfet 0.42, pfet 0.65 | 4 | 5.00 | The nfet is the narrowest the models cover, and the pfet is the tallest single finger that the lvtn keep-out allows |
 | nand2_1 | Y = !(A & B) | nfets 0.50 in series, pfets 0.65 in parallel | 5 | 6.26 | The series nfets are as wide as the channel's poly contacts allow, and the pfets match inv_1 |
 | tap_vgnd | substrate and nwell tie of a footer-gated row | p-tap, n-tap | 1 | 1.25 | One licon column of each tap fits a single site |
-| footer_x8 | VGND = VSS while SLEEP_B is high | 8 fingers of nfet_01v8, 4.59 each, at L = 0.18 um | 12, double height | 30.03 | The fingers run the full height of two rows under the middle rail, and eight of them hold the rated block of 224 inv_1 at 50 mV |
+| footer_x8 | VGND = VSS while SLEEP_B is high | 8 fingers of nfet_01v8, 4.59 each, at L = 0.18 um | 14, double height | 35.03 | The fingers run the full height of two rows under the middle rail, and eight of them hold the rated block of 224 inv_1 at 50 mV. Their 3.97 um of diffusion, with a tapped nwell column of nwell.1 at each side and difftap.9 to each column, needs 6.33 um, which rounds up to 14 sites |
 | clamp0_1 | X = A & !SLEEP, always on | SLEEP inverter nfet 0.42, pfet 0.42; NAND nfets 0.65 in series, pfets 1.00 in parallel; output nfet 0.65, pfet 1.00 | 9 | 11.26 | The output stage matches the kit's X1 drive, and the NAND shares its diffusion and so its widths |
 
 The areas are the `area_um2` figures of `signoff run signoff/gusset.toml`. The kit's sky130_fd_sc_hd__inv_1 and nand2_1 are 3 sites each (3.75 um2), and its sky130_fd_sc_hd__lpflow_inputiso0p_1, which has the clamp's function, is 6 sites (7.51 um2).
@@ -51,7 +51,7 @@ At 1.8 V the low-Vt cells are slower than the kit's. Their gates are 0.35 um lon
 | nand2_1 | A, B | Y | VPWR, VGND, VPB, VNB |
 | tap_vgnd | | | VPWR, VGND (met1 rails), VNB (met2, the full cell height) |
 | clamp0_1 | A, SLEEP | X | VPWR, VGND, VPB, VNB |
-| footer_x8 | SLEEP_B | | VGND (both outer met1 rails), VPWR (middle met1 rail), VSS (met2 bars, on no rail) |
+| footer_x8 | SLEEP_B | | VGND (both outer met1 rails), VPWR (middle met1 rail, which ties the nwell columns), VSS (met2 bars, on no rail) |
 
 Signal pins are on li1. VPWR and VGND are the rails of the row, which in a footer-gated row are the true supply and the virtual ground. tap_vgnd joins the substrate to its VNB pin and never to the VGND rail. Its VNB pin runs on met2 through the whole cell, so a column of taps forms one strap, which the block ties to true ground.
 
@@ -59,26 +59,26 @@ Signal pins are on li1. VPWR and VGND are the rails of the row, which in a foote
 
 Every low-Vt cell keeps its lvtn 0.38 um inside its sides and its VPWR edge (lvtn.9), because the kit draws hvtp to the edges of its cells. lvtn also stays 0.19 um above the VGND edge, so that two gated rows that share a VGND rail never bring their lvtn closer than lvtn.2. The nwell edge, the implant bands and the rails follow the kit's unithd cells so that the rows abut.
 
-The kit draws hvtp along the whole VPWR edge of each cell, and a low-Vt cell can't. Keep kit cells, kit fill cells included, out of gated row pairs. Where a gated region meets an always-on region, the boundary falls on a VPWR rail whose always-on row is filled from end to end with cells that carry hvtp. If a kit cell and a gusset low-Vt cell sit diagonally across a VPWR rail from another such pair, the two kit cells' hvtp meet at a corner and break hvtp.1. `tests/test_abutment.py` lays the arrangements that a block can hold through the kit's KLayout deck.
+The kit draws hvtp along the whole VPWR edge of each cell, and a low-Vt cell can't. Keep kit cells, kit fill cells included, out of gated row pairs. Where a gated region meets an always-on region, the boundary falls on a VPWR rail whose always-on row is filled from end to end with cells that carry hvtp. If a kit cell and a gusset low-Vt cell sit diagonally across a VPWR rail from another such pair, the two kit cells' hvtp meet at a corner and break hvtp.1. The abutment check of `signoff run signoff/gusset.toml` lays every pair of cells in every flip, on both sites and beside the kit's cells, through the kit's KLayout deck and Magic.
 
 An always-on cell draws hvtp from 1.25 um up to its VPWR edge and out to both sides, as the kit's cells do, so it abuts them in an always-on row with no break in hvtp. Its gates are 0.15 um long, so each poly contact sits on a poly pad that encloses it by licon.8. Where a cell's diffusion graph has no single path, as in clamp0_1, each row is cut into segments of separate diffusion at the same places in both rows, difftap.3 apart.
 
 ## Footer switch
 
-footer_x8 joins a footer-gated region's virtual ground to true ground while SLEEP_B is high. It is a double-height cell on its own site, gusset_switch (0.46 by 5.44 um, in `lef/gusset_switch.lef`), and stands in a row pair whose lower row is unflipped, so that its outer rails are the two VGND rails and its middle rail is VPWR. Eight nfet_01v8 fingers run the full height of the cell under the middle rail. The cell has no nwell, so its neighbours' nwell ends at its sides, and every nwell segment between footer columns needs a tap_vgnd of its own.
+footer_x8 joins a footer-gated region's virtual ground to true ground while SLEEP_B is high. It is a double-height cell on its own site, gusset_switch (0.46 by 5.44 um, in `lef/gusset_switch.lef`), and stands in a row pair whose lower row is unflipped, so that its outer rails are the two VGND rails and its middle rail is VPWR. Eight nfet_01v8 fingers run the full height of the cell under the middle rail. At each side a column of nwell, 0.84 um wide (nwell.1), covers the band that the rows' nwell covers about the middle rail and reaches the cell edge. Each column holds an n-tap that an mcon ties to the VPWR rail. A neighbour's nwell therefore joins a tapped well, and a row cell beside a footer sits in tapped nwell whatever stands on its other side. The fingers keep 0.34 um (difftap.9) from both columns, and the cell is as many sites wide as that takes.
 
-Every source and drain stripe is strapped on met1 with mcons along its length. The straps break under the VPWR rail. The drain straps run onto the VGND rails, and the source straps rise through vias to met2 bars, which form the VSS pin and are joined at both ends and under the middle rail. True ground reaches the footer only on met2, through a strap that the block runs down each footer column, and never on a shared rail. The gates meet in a poly bar along the bottom whose li1 runs up the left side as the SLEEP_B pin. The p-tap on the right side joins the last source stripe, so only true ground ever contacts the substrate.
+Every source and drain stripe is strapped on met1 with mcons along its length. The straps break under the VPWR rail. The drain straps run onto the VGND rails, and the source straps rise through vias to met2 bars, which form the VSS pin and are joined at both ends and under the middle rail. The joins along the outer edges end where a tap_vgnd's VNB strap starts and stops in its site, so a tap above or below the footer meets a join across the strap's whole width or not at all. True ground reaches the footer only on met2, through a strap that the block runs down each footer column, and never on a shared rail. The gates meet in a poly bar along the bottom whose li1 runs up between the left column's n-tap and the first stripe as the SLEEP_B pin. The p-tap stands below the right column, 0.13 um clear of its nwell (difftap.11), and joins the last source stripe, so only true ground ever contacts the substrate. nsdm runs along both sides from end to end, so a neighbour's implant bands meet the same implant wherever they change type.
 
 | Pin | Layer | Use |
 |---|---|---|
 | SLEEP_B | li1 | Switch control, high to connect the virtual ground |
 | VGND | met1, both outer rails | The virtual ground of the rows above and below |
-| VPWR | met1, middle rail | The true supply of the row pair, which only passes through |
+| VPWR | met1, middle rail | The true supply of the row pair, which passes through and ties the nwell columns |
 | VSS | met2 | True ground |
 
 ### Rated slice and the gated_x8 bench
 
-`gusset/slices.py` builds gusset__slice_footer_x8, the footer's rated block as a real row pair. footer_x8 stands in the middle, 14 chains of 16 inv_1 share the four quarters around it, and a tap_vgnd column stands at both ends of each quarter and after every 6 inv_1. Each stage drives the next over met1, and a met2 strap along the middle rail joins every tap column's VNB to the footer's VSS. The slice is 252.08 by 5.44 um. Sign-off lists it as a block with a schematic that the generator writes from the circuit (`cells/gusset__slice_footer_x8.cdl`) and extracts it flat with wire resistance, as it does the footer. Its Verilog model passes each chain's input to its output while SLEEP_B is high, and sign-off's logic check drives the slice through five input vectors with SLEEP_B high and the virtual ground left to the footer.
+`gusset/slices.py` builds gusset__slice_footer_x8, the footer's rated block as a real row pair. footer_x8 stands in the middle, 14 chains of 16 inv_1 share the four quarters around it, and a tap_vgnd column stands at both ends of each quarter and after every 6 inv_1. Each stage drives the next over met1, and a met2 strap along the middle rail joins every tap column's VNB to the footer's VSS. The slice is 253.00 by 5.44 um. Sign-off lists it as a block with a schematic that the generator writes from the circuit (`cells/gusset__slice_footer_x8.cdl`) and extracts it flat with wire resistance, as it does the footer. Its Verilog model passes each chain's input to its output while SLEEP_B is high, and sign-off's logic check drives the slice through five input vectors with SLEEP_B high and the virtual ground left to the footer.
 
 `benches/gated_x8.sp` runs the slice with every chain started by one clock edge of 100 ps and every cell toggling once per 10 ns. It reads the virtual ground at the far end of the lower rail, where the rise is highest. It then tries one chain more on the same rail to give the rated count. Where the block itself exceeds 50 mV, it holds chains idle instead, from the count that a bounce in proportion to the chains would allow, until it finds the largest count that holds. The wake run starts from the operating point with the switch off. It counts the whole run as the wake time unless the virtual ground starts at its sleep level and ends below a tenth of the supply. The sleep figures are operating points with SLEEP_B low, averaged over both input states. The kit's figure comes from one sky130_fd_sc_hd__inv_1 in each input state on true rails in the same deck, scaled to 224 cells, because ngspice drops an instance multiplier inside the kit's device subcircuits and 448 idle copies would double the time of every transient. The deck also measures footer_x8 alone, switched on with 50 mV across it and switched off with the full supply across it.
 
@@ -98,7 +98,7 @@ The table gives the figures of `signoff run signoff/gusset.toml` on the extracte
 | footer_x8 alone, on-resistance with 50 mV across it (ohm) | 37.4 | 51.2 | 28.7 | |
 | footer_x8 alone, off current with the full supply across it (pA) | 9.85 | 402 | 0.095 | |
 
-The bounce binds at ff_n40C_1v95, where a 15th chain would take it past 50 mV, so the rated block is 14 chains, 224 inv_1 for 30.03 um2 of footer. The bench's search stops one chain past the slice, so at tt and ss the rated count is only known to be at least 240. The peak ratio at ss falls short of the sizing rule's 10 and stands in `signoff/pending` with its reason. At ss_100C_1v60 the virtual ground floats to 1.38 V in sleep, and the low-Vt n+ diffusions leak into the grounded substrate as much again as the footer's channel, so the slice draws slightly more than the kit's inverters there.
+The bounce binds at ff_n40C_1v95, where a 15th chain would take it past 50 mV, so the rated block is 14 chains, 224 inv_1 for 35.03 um2 of footer. The bench's search stops one chain past the slice, so at tt and ss the rated count is only known to be at least 240. The peak ratio at ss falls short of the sizing rule's 10 and stands in `signoff/pending` with its reason. At ss_100C_1v60 the virtual ground floats to 1.38 V in sleep, and the low-Vt n+ diffusions leak into the grounded substrate as much again as the footer's channel, so the slice draws slightly more than the kit's inverters there.
 
 `tests/test_gated.py` reads the same run and holds three figures to hand calculations from `gusset/handcalc.py`. The bounce at ss is within 30% of the peak ground current times the resistance of the footer's channel, contacts and straps and of the rail to the far end, 28.07 against 30.26 mV. The footer alone is within 30% of the same parts without the rail, 32.15 against 37.44 ohm at tt and 45.40 against 51.17 ohm at ss. The sleep current is within a factor of 2 of the footer's width times the off current per um of one finger at tt (0.00993 against 0.00939 nA). At ss that figure comes to 0.385 nA, under half the slice's 0.836 nA, because it leaves out the junctions, and the case stands as a strict xfail.
 
