@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from gusset import spice
 from gusset.cells import CELLS, Entry
 from gusset.kit import pdk_file
 from gusset.views import datasheet
@@ -131,7 +132,7 @@ def rows(text, section):
 
 @pytest.fixture(scope="module")
 def kit():
-    print("reading the kit's Liberty files at three corners")
+    print(f"reading the kit's Liberty files at {len(CORNERS)} corners")
     return datasheet.read_libraries({corner: kit_path(corner) for corner in CORNERS})
 
 
@@ -195,6 +196,12 @@ TINY = Entry(None, {"Y": "!A"}, ("A",), kit_peer="tiny_inv")
 
 
 # Pages from the kit's own Liberty
+
+def test_corners_are_the_specification_s():
+    named = [entry["name"] for entry in spice.corners("signoff/gusset.limits.toml")]
+    print(f"datasheet corners {CORNERS}, specification corners {named}")
+    assert list(CORNERS) == named
+
 
 def test_kit_cell_against_itself(kit, report):
     print("sky130_fd_sc_hd__inv_1 from the kit's Liberty as its own peer: both columns agree at every corner")

@@ -9,14 +9,6 @@ from gusset import liberty
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = sorted(ROOT.glob("lib/gusset__*.lib"))
 
-# Committed files whose tables were written while the static draw was the current at the window's end
-MISSES = {
-    "gusset__tt_025C_1v80.lib": "8 entries of clamp0_1 read -14.2 to -72.6 fJ at the two fastest input edges and "
-                                "the two largest loads",
-    "gusset__ss_100C_1v60.lib": "entries of inv_1, nand2_1 and clamp0_1 at the largest load read -56.3 to +48.7 fJ, "
-                                "below -10 fJ or far off their neighbours",
-}
-
 BASE = 0.010
 SIZE = 4
 
@@ -190,10 +182,7 @@ def test_committed_liberty_is_there():
     assert COMMITTED
 
 
-@pytest.mark.parametrize("path", [
-    pytest.param(path, id=path.name, marks=[pytest.mark.xfail(strict=True, raises=AssertionError,
-                                                              reason=MISSES[path.name])] if path.name in MISSES else [])
-    for path in COMMITTED])
+@pytest.mark.parametrize("path", COMMITTED, ids=[path.name for path in COMMITTED])
 def test_committed_energy_tables(path):
     print(f"checking {path.relative_to(ROOT)}")
     found = liberty.energy_faults(liberty.read(path))

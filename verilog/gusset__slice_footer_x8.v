@@ -14,8 +14,6 @@ module gusset__slice_footer_x8 (
     Z9,
     Z10,
     Z11,
-    Z12,
-    Z13,
     A0,
     A1,
     A2,
@@ -28,8 +26,6 @@ module gusset__slice_footer_x8 (
     A9,
     A10,
     A11,
-    A12,
-    A13,
     SLEEP_B
 `ifdef USE_POWER_PINS
     ,VGND,
@@ -49,8 +45,6 @@ module gusset__slice_footer_x8 (
     output Z9;
     output Z10;
     output Z11;
-    output Z12;
-    output Z13;
     input A0;
     input A1;
     input A2;
@@ -63,8 +57,6 @@ module gusset__slice_footer_x8 (
     input A9;
     input A10;
     input A11;
-    input A12;
-    input A13;
     input SLEEP_B;
 `ifdef USE_POWER_PINS
     inout VGND;
@@ -83,7 +75,5 @@ module gusset__slice_footer_x8 (
     assign Z9 = SLEEP_B ? A9 : 1'bx;
     assign Z10 = SLEEP_B ? A10 : 1'bx;
     assign Z11 = SLEEP_B ? A11 : 1'bx;
-    assign Z12 = SLEEP_B ? A12 : 1'bx;
-    assign Z13 = SLEEP_B ? A13 : 1'bx;
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@ from pathlib import Path
 from .. import liberty, spice
 from .svg import Line, plot
 
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "ff_100C_1v95")
 TYPICAL = "tt_025C_1v80"
 SLEW_NS = 0.0531329
 LOADS_PF = (0.002, 0.010)
