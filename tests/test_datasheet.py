@@ -26,40 +26,48 @@ SVG = "{http://www.w3.org/2000/svg}"
 
 # The spec values of one run of signoff/gusset.toml
 VALUES = """row,where,value,unit,netlist
-footer_x8_bounce,tt_025C_1v80,39.96505,mV,layout
-footer_x8_bounce,ss_100C_1v60,30.26226,mV,layout
-footer_x8_bounce,ff_n40C_1v95,49.05957,mV,layout
-footer_x8_peak_ratio,ss_100C_1v60,6.7085332642,,layout
-footer_x8_rated_cells,tt_025C_1v80,240.0,,layout
-footer_x8_rated_cells,ss_100C_1v60,240.0,,layout
-footer_x8_rated_cells,ff_n40C_1v95,224.0,,layout
-footer_x8_wake,tt_025C_1v80,0.109386,ns,layout
-footer_x8_wake,ss_100C_1v60,0.123733,ns,layout
-footer_x8_wake,ff_n40C_1v95,0.098594,ns,layout
-footer_x8_sleep_leak,tt_025C_1v80,3.3647036268e-05,,layout
-footer_x8_sleep_leak,ss_100C_1v60,0.0010949854582,,layout
-footer_x8_sleep_leak,ff_n40C_1v95,8.2680489519e-06,,layout
-footer_x8_kit_leak,tt_025C_1v80,0.051690440537,,layout
-footer_x8_kit_leak,ss_100C_1v60,1.1547061918,,layout
-footer_x8_kit_leak,ff_n40C_1v95,0.0016678503775,,layout
-footer_x8_inrush,tt_025C_1v80,4.318323,mA,layout
-footer_x8_inrush,ss_100C_1v60,2.68714,mA,layout
-footer_x8_inrush,ff_n40C_1v95,6.600184,mA,layout
+footer_x8_bounce,tt_025C_1v80,32.82246,mV,layout
+footer_x8_bounce,ss_100C_1v60,25.27771,mV,layout
+footer_x8_bounce,ff_n40C_1v95,40.18499,mV,layout
+footer_x8_bounce,ff_100C_1v95,46.26625,mV,layout
+footer_x8_peak_ratio,ss_100C_1v60,10.818728362,,layout
+footer_x8_rated_cells,tt_025C_1v80,208.0,,layout
+footer_x8_rated_cells,ss_100C_1v60,208.0,,layout
+footer_x8_rated_cells,ff_n40C_1v95,208.0,,layout
+footer_x8_rated_cells,ff_100C_1v95,192.0,,layout
+footer_x8_wake,tt_025C_1v80,0.092497,ns,layout
+footer_x8_wake,ss_100C_1v60,0.107139,ns,layout
+footer_x8_wake,ff_n40C_1v95,0.081475,ns,layout
+footer_x8_wake,ff_100C_1v95,0.130316,ns,layout
+footer_x8_sleep_leak,tt_025C_1v80,3.8462734834e-05,,layout
+footer_x8_sleep_leak,ss_100C_1v60,0.0011675251215,,layout
+footer_x8_sleep_leak,ff_n40C_1v95,8.2578541522e-06,,layout
+footer_x8_sleep_leak,ff_100C_1v95,2.6877699352e-05,,layout
+footer_x8_kit_leak,tt_025C_1v80,0.059088655238,,layout
+footer_x8_kit_leak,ss_100C_1v60,1.2312074379,,layout
+footer_x8_kit_leak,ff_n40C_1v95,0.0016657957586,,layout
+footer_x8_kit_leak,ff_100C_1v95,0.062299130278,,layout
+footer_x8_inrush,tt_025C_1v80,4.276189,mA,layout
+footer_x8_inrush,ss_100C_1v60,2.701732,mA,layout
+footer_x8_inrush,ff_n40C_1v95,6.46723,mA,layout
+footer_x8_inrush,ff_100C_1v95,5.661873,mA,layout
 clamp_float,tt_025C_1v80,0.0038754138787,nA,layout
 clamp_float,ss_100C_1v60,0.0093309318605,nA,layout
 clamp_float,ff_n40C_1v95,0.0096125399307,nA,layout
+clamp_float,ff_100C_1v95,0.28002662689,nA,layout
 clamp_level,tt_025C_1v80,1.1724048775e-07,%,layout
 clamp_level,ss_100C_1v60,3.8724028968e-07,%,layout
 clamp_level,ff_n40C_1v95,2.2939150787e-07,%,layout
+clamp_level,ff_100C_1v95,1.3578678336e-05,%,layout
 """
 WORST = {
-    "footer_x8_bounce": 49.05957, "footer_x8_peak_ratio": 6.7085332642, "footer_x8_rated_cells": 224.0,
-    "footer_x8_wake": 0.123733, "footer_x8_sleep_leak": 0.0010949854582, "footer_x8_kit_leak": 1.1547061918,
-    "footer_x8_inrush": 6.600184, "clamp_float": 0.0096125399307, "clamp_level": 3.8724028968e-07,
+    "footer_x8_bounce": 46.26625, "footer_x8_peak_ratio": 10.818728362, "footer_x8_rated_cells": 192.0,
+    "footer_x8_wake": 0.130316, "footer_x8_sleep_leak": 0.0011675251215, "footer_x8_kit_leak": 1.2312074379,
+    "footer_x8_inrush": 6.46723, "clamp_float": 0.28002662689, "clamp_level": 1.3578678336e-05,
 }
 AREAS = {
     "gusset__inv_1": 5.0048, "gusset__nand2_1": 6.256, "gusset__tap_vgnd": 1.2512, "gusset__clamp0_1": 11.2608,
-    "gusset__footer_x8": 30.0288, "sky130_fd_sc_hd__inv_1": 3.7536,
+    "gusset__footer_x8": 35.0336, "sky130_fd_sc_hd__inv_1": 3.7536,
 }
 
 # Cells with no timing, as the characteriser may write them
@@ -71,7 +79,7 @@ NO_TIMING = """
         pg_pin ("VNB") { pg_type : "pwell"; }
     }
     cell ("gusset__footer_x8") {
-        area : 30.0288;
+        area : 35.0336;
         cell_leakage_power : 1.52;
         pg_pin ("VGND") { pg_type : "internal_ground"; }
         pg_pin ("VPWR") { pg_type : "primary_power"; }
@@ -307,11 +315,11 @@ def test_write_datasheets(stand_in, tmp_path):
     assert "The kit has no power switch to compare with" in switch
     assert "Function\n--------\n\nnone\n" in switch
     assert rows(switch, "Pins") == [["SLEEP_B", "input", "35.10"]]
-    assert rows(switch, "Area") == [["Area (um2)", "30.03"]]
+    assert rows(switch, "Area") == [["Area (um2)", "35.03"]]
     bench = {row[1]: row[2:] for row in rows(switch, "Bench figures")}
-    assert bench["``gated_x8.bounce_mv``"] == ["39.97", "30.26", "49.06"]
-    assert bench["``gated_x8.peak_ratio``"] == ["not judged", "6.709", "not judged"]
-    assert bench["``gated_x8.gating_ratio``"] == ["3.365e-05", "0.001095", "8.268e-06"]
+    assert bench["``gated_x8.bounce_mv``"] == ["32.82", "25.28", "40.18", "46.27"]
+    assert bench["``gated_x8.peak_ratio``"] == ["not judged", "10.82", "not judged", "not judged"]
+    assert bench["``gated_x8.gating_ratio``"] == ["3.846e-05", "0.001168", "8.258e-06", "2.688e-05"]
     assert rows(switch, "Leakage") == [[corner, "1.52"] for corner in CORNERS]
     assert "no delay tables and no plot" in switch
 
@@ -367,10 +375,10 @@ def test_report_without_needed_section(stand_in, tmp_path):
     cases = (
         (write_report(tmp_path / "partial", figures=areas, checks=checks, not_run=["spec"]), "has no spec check"),
         (write_report(tmp_path / "no_values", values=None), "values.csv is not there"),
-        (write_report(tmp_path / "other_run", values=VALUES.replace("49.05957", "48.5")), "different runs"),
-        (write_report(tmp_path / "no_corner", values=VALUES.replace("footer_x8_wake,ss_100C_1v60,0.123733,ns,layout\n", "")),
+        (write_report(tmp_path / "other_run", values=VALUES.replace("46.26625", "45.5")), "different runs"),
+        (write_report(tmp_path / "no_corner", values=VALUES.replace("footer_x8_wake,ss_100C_1v60,0.107139,ns,layout\n", "")),
          "no footer_x8_wake at ss_100C_1v60"),
-        (write_report(tmp_path / "schematic", values=VALUES.replace("39.96505,mV,layout", "39.96505,mV,schematic")),
+        (write_report(tmp_path / "schematic", values=VALUES.replace("32.82246,mV,layout", "32.82246,mV,schematic")),
          "no extracted layout"),
         (write_report(tmp_path / "no_area", figures={key: value for key, value in {**areas, **spec}.items()
                                                      if key != "gusset__nand2_1.area_um2"}),

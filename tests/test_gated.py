@@ -23,9 +23,9 @@ EXTRACTION = RUN / "cells/gusset__slice_footer_x8/rc/flat.ext"
 # The bounce is rated at the slow corner
 BOUNCE_CORNER = "ss_100C_1v60"
 
-# Hand figure over signoff's
+# Hand figure over signoff's. The leakage band catches a hand figure half or twice the measured one with room.
 BOUNCE_SPREAD = 0.3
-LEAK_FACTOR = 2.0
+LEAK_BAND = (0.7, 1.4)
 
 
 def spec_limit(row: str, bound: str) -> float:
@@ -116,8 +116,8 @@ def test_footer_resistance_against_hand_parts(tmp_path, corner_name):
 @pytest.mark.parametrize("corner_name", [
     "tt_025C_1v80",
     pytest.param("ss_100C_1v60", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "At ss_100C_1v60 the slice draws 0.836 nA in sleep, but the footer's channels alone leak 0.385 nA, "
-        "a ratio of 0.46: the gated low-Vt n+ junctions on the virtual ground leak into the grounded substrate "
+        "At ss_100C_1v60 the slice draws 0.764 nA in sleep, but the footer's channels alone leak 0.385 nA, "
+        "a ratio of 0.50: the gated low-Vt n+ junctions on the virtual ground leak into the grounded substrate "
         "there about as much again, and a one-device channel run leaves them out"))),
 ])
 def test_sleep_current_against_channel_leakage(tmp_path, corner_name):
@@ -130,7 +130,7 @@ def test_sleep_current_against_channel_leakage(tmp_path, corner_name):
     ratio = hand / measured
     print(f"{corner_name}: {per_um * 1e12:.4f} pA/um x {width:.2f} um = {hand:.5f} nA, "
           f"signoff sleep_na {measured:.5f} nA, ratio {ratio:.3f}")
-    assert 1 / LEAK_FACTOR <= ratio <= LEAK_FACTOR
+    assert LEAK_BAND[0] <= ratio <= LEAK_BAND[1]
 
 
 def test_sleep_row_sees_the_virtual_ground_tied_to_true_ground(tmp_path):

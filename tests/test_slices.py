@@ -2,6 +2,7 @@
 
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -352,8 +353,8 @@ def test_no_chains_refused(chains):
 
 def test_rated_chains():
     print(f"{SWITCH} is rated at {slices.RATED_CHAINS[SWITCH]} chains")
-    assert slices.RATED_CHAINS == {SWITCH: 14}
-    assert slices.build_slice(SWITCH, rules=RULES).chains == 14
+    assert slices.RATED_CHAINS == {SWITCH: 12}
+    assert slices.build_slice(SWITCH, rules=RULES).chains == 12
 
 
 def test_bench_drives_the_rated_slice():
@@ -369,5 +370,30 @@ def test_bench_drives_the_rated_slice():
     assert len(instance[1].split()) == len(made.port_order)
     assert sorted(re.findall(r"^va(\d+) A\1 0 PULSE", text, re.M), key=int) == [str(k) for k in range(made.chains)]
     assert re.search(rf"^let chains = {made.chains}$", text, re.M)
-    for line in re.findall(r"^\s*foreach source (.*)$", text, re.M):
-        assert set(line.split()) <= {f"va{k}" for k in range(made.chains)}
+    listed = re.search(r"^set sources = \( (.*) \)$", text, re.M)
+    assert listed and listed[1].split() == [f"va{k}" for k in range(made.chains)]
+    loops = re.findall(r"^\s*foreach source (.*)$", text, re.M)
+    assert loops and all(line.strip() == "$sources" for line in loops)
+
+
+def test_bench_clocks_every_chain_at_the_corner_s_period():
+    """Every chain source and every pulse that the control section sets moves once per clock_period."""
+    text = (ROOT / "benches/gated_x8.sp").read_text()
+    sources = re.findall(r"^v(?:a\d+|pa) \S+ 0 PULSE\((.*)\)$", text, re.M)
+    print(f"benches/gated_x8.sp: {len(sources)} chain sources")
+    assert len(sources) == slices.build_slice().chains + 1
+    assert all(source.split()[-2:] == ["{clock_period-tedge}", "{2*clock_period}"] for source in sources)
+    assert re.search(r"^\.csparam period = \{clock_period\}$", text, re.M)
+    pulses = re.findall(r"alter \$?\w+ pulse = \[ (.*) \]", text)
+    chains = [pulse for pulse in pulses if pulse.split()[-2:] != ["1", "2"]]
+    assert chains and all(pulse.split()[-2:] == ["$width", "$cycle"] for pulse in chains)
+    assert "tran 20p $stop" in text and not re.search(r"\b(9\.9n|20n|21n)\b", text)
+
+
+def test_logic_vectors_drive_every_chain():
+    """The slice's logic vectors in signoff/gusset.toml name only its inputs, and each of them at least once."""
+    with (ROOT / "signoff/gusset.toml").open("rb") as handle:
+        entry = next(cell for cell in tomllib.load(handle)["cell"] if cell["name"] == "gusset__slice_footer_x8")
+    named = {item.split("=")[0] for vector in entry["vectors"] for item in vector.split()}
+    print(f"vectors name {sorted(named, key=lambda name: int(name[1:]))}")
+    assert named == {f"A{k}" for k in range(slices.build_slice().chains)}

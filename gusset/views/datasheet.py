@@ -8,6 +8,7 @@ import math
 from pathlib import Path
 
 from .. import liberty, spice
+from ..slices import CHAIN, RATED_CHAINS
 from .svg import Line, plot
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "ff_100C_1v95")
@@ -48,11 +49,14 @@ class Bench:
     rows: tuple[Row, ...]
 
 
+# The bench tries one chain past the rated slice, so the rated count reads no higher than that
+SEARCH_STOP = CHAIN * (RATED_CHAINS["gusset__footer_x8"] + 1)
+
 # The peak ratio is judged at the slow corner only, so the run measures it there alone
 BENCHES = {
     "gusset__footer_x8": Bench("gated_x8", "the rated slice gusset__slice_footer_x8, extracted with wire resistance", (
         Row("footer_x8_bounce", "bounce_mv", "Bounce of the virtual ground, rated block"),
-        Row("footer_x8_rated_cells", "rated_cells", "Rated inv_1 cells, where the search stops at 240"),
+        Row("footer_x8_rated_cells", "rated_cells", f"Rated inv_1 cells, where the search stops at {SEARCH_STOP}"),
         Row("footer_x8_peak_ratio", "peak_ratio", "Peak over average ground current", ("ss_100C_1v60",)),
         Row("footer_x8_wake", "wake_ns", "Wake time"),
         Row("footer_x8_sleep_leak", "gating_ratio", "Supply current in sleep over that with the switch on"),
