@@ -39,18 +39,19 @@ Findings of the design review
      - ``benches/gated_x8.sp`` reads the slice's sleep current from
        operating points with SLEEP_B low, as the mean of both input states,
        beside the kit's sky130_fd_sc_hd__inv_1 on true rails in the same
-       deck, scaled to the slice's 224 cells. In
-       ``signoff run signoff/gusset.toml`` the slice drew 0.00939, 0.836 and
-       0.00091 nA in sleep at tt, ss and ff, and gating_ratio was 3.4e-5 at tt,
-       1.1e-3 at ss and 8.3e-6 at ff, within its limit of 0.01. kit_ratio was
-       0.052, 1.15 and 0.0017, so the stretch limit misses at ss only, where
+       deck, scaled to the slice's 192 cells. In
+       ``signoff run signoff/gusset.toml`` the slice drew 0.00920, 0.764,
+       0.00078 and 1.38 nA in sleep at tt_025C_1v80, ss_100C_1v60,
+       ff_n40C_1v95 and ff_100C_1v95, and gating_ratio was 3.8e-5, 1.2e-3,
+       8.3e-6 and 2.7e-5, within its limit of 0.01. kit_ratio was 0.059,
+       1.23, 0.0017 and 0.062, so the stretch limit misses at ss only, where
        the virtual ground floats to 1.38 V. Under the fault
        ``tap_vnb_on_virtual_rail_sleep`` signoff refuses to extract the
        slice, whose VGND and VSS ports then share the substrate's net, so
        the row gets no value and the fault stands as a 'tool:' row in
        ``signoff/pending``. ``tests/test_gated.py`` ties VGND to VSS on the
        clean extracted slice instead, and reads gating_ratio 1.0 against
-       3.4e-5 untied at tt.
+       3.85e-5 untied at tt.
    * - **R2** Sleep figures swamped by gmin
      - Serious
      - ngspice's default gmin adds about 1.8 pA to every reverse-biased
@@ -77,9 +78,10 @@ Findings of the design review
        their drains' drawn area and perimeter, the one-device runs agree
        with the extracted figure to within 1%. ``tests/test_gated.py`` holds
        the footer slice's sleep current to the footer's width times the off
-       current per um of one finger, simulated at the same corner. At tt the
-       two agree to a ratio of 1.057 (0.00993 against 0.00939 nA). At ss the
-       channel alone gives 0.385 against 0.836 nA, a ratio of 0.461, because
+       current per um of one finger, simulated at the same corner, and fails
+       outside 0.7 to 1.4. At tt the two agree to a ratio of 1.079 (0.00993
+       against 0.00920 nA). At ss the channel alone gives 0.385 against
+       0.764 nA, a ratio of 0.504, because
        the gated low-Vt n+ junctions leak into the substrate as much again,
        so that case stands as a strict xfail until the sizing study adds the
        junctions.
@@ -91,20 +93,20 @@ Findings of the design review
        gentle workload.
      - The specification now fixes the workload as chains of 16 inv_1 that
        one clock edge starts together, with each cell toggling once every
-       10 ns. The rated count is the largest number of chains that keeps
-       bounce under 50 mV at every corner, and ff_n40C_1v95 binds. A fault
-       that halves footer_x8's fingers must fail the bounce limit.
+       clock period of the corner (finding G3 below). The rated count is the
+       largest number of chains that keeps bounce under 50 mV at every
+       corner, and ff_100C_1v95 binds (finding G4 below). A fault that
+       halves footer_x8's fingers must fail the bounce limit.
      - ``benches/gated_x8.sp`` runs the specification's workload on the
-       extracted slice of 14 chains, tries a 15th chain on the same rail, and
+       extracted slice of 12 chains, tries a 13th chain on the same rail, and
        takes chains away where the block itself passes 50 mV. In
-       ``signoff run signoff/gusset.toml`` the bounce was 39.97, 30.26 and
-       49.06 mV at tt, ss and ff, and 52.88 mV at ff with a 15th chain, so
-       the rated block is 224 inv_1 and ff_n40C_1v95 binds. The fault
-       ``footer_half_fingers`` is caught: with four fingers the same block
-       bounced 81.2, 53.4 and 68.7 mV at tt, ss and ff, and the bench rated
-       the footer at 128 cells. peak_ratio read
-       6.71 at ss (10.59 at tt, 15.23 at ff), short of 10, and stays open as
-       ``gusset:spec:footer_x8_peak_ratio`` (finding F1 below).
+       ``signoff run signoff/gusset.toml`` the bounce was 32.82, 25.28, 40.18
+       and 46.27 mV at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 and
+       ff_100C_1v95, and 51.74 mV at ff_100C_1v95 with a 13th chain, so the
+       rated block is 192 inv_1. The fault ``footer_half_fingers`` is
+       caught: with four fingers the same block bounced 58.1, 45.4, 67.7 and
+       82.3 mV, and the bench rated the footer at 96 cells at ff_100C_1v95.
+       peak_ratio read 10.82 at ss, within 10 to 12.
    * - **R4** lvtn against the kit's hvtp
      - Serious
      - The kit draws hvtp over its pfets up to each cell's sides and VPWR
@@ -193,11 +195,11 @@ Findings of the design review
        resistance of the channel, contacts, straps and rail, which
        ``gusset/handcalc.py`` works out from the drawing, one-device runs and
        the sheet and contact resistances in ``rules/sky130.toml``. The hand
-       figure is 0.5617 mA times 49.97 ohm, 28.07 mV, against 30.26 mV
-       extracted, a ratio of 0.928. The channel is 37.3 ohm of that, the
-       licons 6.7 ohm and the rail 4.6 ohm. Without the rail the hand parts
-       come to 0.859 and 0.887 of the footer's own resistance that the bench
-       reads at tt and ss, 37.44 and 51.17 ohm. Sign-off extracts every corner
+       figure is 0.4892 mA times 48.40 ohm, 23.68 mV, against 25.28 mV
+       extracted, a ratio of 0.937. The channel is 37.3 ohm of that, the
+       licons 6.7 ohm and the rail 3.0 ohm. Without the rail the hand parts
+       come to 0.858 and 0.887 of the footer's own resistance that the bench
+       reads at tt and ss, 37.46 and 51.19 ohm. Sign-off extracts every corner
        with the kit's nominal wire and contact resistance, which
        ``tests/test_gated.py`` checks.
    * - **R9** CI budget short of two configurations
@@ -275,11 +277,12 @@ the part and its tests.
        virtual rail is not at its settled sleep level when the control
        switches.
      - ``benches/gated_x8.sp`` starts its wake run from the operating point
-       with the switch off, where the virtual ground sits at 1.61, 1.38 and
-       1.73 V at tt, ss and ff. It reports the whole run as the wake time
-       unless the rail starts at its sleep level and ends below a tenth of
-       the supply. In ``signoff run signoff/gusset.toml`` footer_x8 woke in
-       0.109, 0.124 and 0.099 ns at tt, ss and ff, against 5 ns. The footer_x16 and
+       with the switch off, where the virtual ground sits at 1.60, 1.38, 1.73
+       and 1.76 V at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 and
+       ff_100C_1v95. It reports the whole run as the wake time unless the
+       rail starts at its sleep level and ends below a tenth of the supply.
+       In ``signoff run signoff/gusset.toml`` footer_x8 woke in 0.092, 0.107,
+       0.081 and 0.130 ns, against 5 ns. The footer_x16 and
        header_x8 benches stay open under ``gusset:spec:footer_x16_*`` and
        ``gusset:spec:header_x8_*``.
    * - Tap columns without a true-ground strap
@@ -353,12 +356,14 @@ findings.
        after each clock edge, as the second and later stages switch, and the
        extracted chains spread their current further than the plan's
        schematic model did.
-     - None yet. The workload is the specification's and the clock edge is
-       100 ps, and neither is tuned to the limit. The sizing study must
-       rate the footer by its peak current as well, which does not rest on
-       this ratio.
-     - ``gusset:spec:footer_x8_peak_ratio`` in ``signoff/pending`` holds the
-       measured figures.
+     - The slower chains at ss spread their current over a 10 ns period.
+       Finding G3 below gives each corner its own clock period, 16 ns at ss,
+       and the bench runs every chain at it. The clock edge stays 100 ps.
+       The sizing study must rate the footer by its peak current as well,
+       which does not rest on this ratio.
+     - The footer_x8_peak_ratio row of ``signoff run signoff/gusset.toml``
+       read 10.82 at ss_100C_1v60, within 10 to 12, and its row in
+       ``signoff/pending`` is gone.
    * - **F2** A tap's nwell beside a switch
      - Serious
      - tap_vgnd drew its nwell only 0.035 um past its sides. Beside a switch,
@@ -373,8 +378,9 @@ findings.
      - signoff's abutment array for the gusset_switch site sets row cells
        between two footer columns, or between a footer and the array's end,
        with no tap in that nwell segment, and Magic reports nwell.4 and LU.3.
-       A block puts a tap_vgnd in every segment, so the array is not a
-       placement that a block holds.
+       The array was first taken for a placement that no block holds, and
+       the row stood as a 'tool:' row. Finding G1 below shows that a block
+       whose footer columns stand closer than its tap pitch holds it.
      - footer_x8 now draws a tapped nwell column at each side, so every
        segment in the array holds a tap, and the 'tool:' row is gone.
      - The abutment check of ``signoff run signoff/gusset.toml``.
@@ -406,7 +412,7 @@ Building the characteriser brought two more findings.
        every arc and side state side by side. The nearest kit cell's tables
        at the same corner size its window and step, and a run whose outputs
        have not settled, or whose fastest edge spans fewer than four steps,
-       is made again. The three corners of the five cells take 101 s on one
+       is made again. The four corners of the five cells take 94 s on one
        core.
      - ``tests/test_characterise.py`` (groups, windows, steps and the
        repeat conditions), and the arcs check of
@@ -428,3 +434,148 @@ Building the characteriser brought two more findings.
      - ``signoff run signoff/kitref.toml`` in CI. The extracted figures come
        from a run of a copy of that configuration with
        ``parasitics = "c"``.
+
+Findings of the library review
+------------------------------
+
+The central cells were measured as a library, and the plan and its fixes were
+read again. That brought eight findings. G1 to G4 and G7 are repaired in the
+cells, the characteriser and the testbench. G5, G6 and G8 concern parts that
+are not built yet, and their last column names the open item in
+``signoff/pending`` that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 28 26 24
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - **G1** The footer leaves its neighbours' nwell untapped
+     - Serious
+     - signoff's double-height abutment array sets a row cell between two
+       footer_x8 columns. footer_x8 drew no nwell, so that cell's nwell
+       segment held no n-tap, and Magic reported nwell.4. A block whose
+       footer columns stand closer than its tap pitch would need a tap in
+       every such segment.
+     - footer_x8 draws a column of nwell, 0.84 um wide, at each side under
+       the middle rail. It spans the rows' nwell band from 1.305 to 4.135 um,
+       reaches the cell edge, and holds an n-tap tied to VPWR through an
+       mcon. The p-tap moves below the right column, and the SLEEP_B riser
+       runs between the left n-tap and the first stripe. The project's own
+       abutment arrays, ``gusset/rows.py`` and ``tests/test_abutment.py``,
+       stood in for the check and are removed.
+     - The abutment check of ``signoff run signoff/gusset.toml`` passes with
+       no row in ``signoff/pending``. ``tests/test_switches.py`` checks that
+       nwell lies only in the two columns, that each reaches its edge and
+       spans the band, that the fingers keep difftap.9 from both, and that
+       each n-tap joins VPWR through metal.
+   * - **G2** Outliers in the internal energy tables
+     - Serious
+     - clamp0_1's fall_power at tt_025C_1v80 read -72.6 fJ at 0.01 ns and
+       64 and 169 fF, where the smaller loads read +17 fJ. At ss_100C_1v60
+       inv_1's rise_power read -20 fJ and nand2_1's -32 fJ beside
+       neighbours of about +8 fJ. The static draw was the supply current at
+       the window's end times the window. At clamp0_1's points that current
+       was the trapezoidal integrator's ringing, which changed sign at every
+       49.5 ps step with 3.9 uA, against 1.6 to 3.9 pA at the settled state's
+       operating point, and took about 91 fJ off a 14.27 ns window at 1.8 V.
+       A rerun of the same deck with Gear integration showed no ringing.
+     - Each edge's static draw is the leakage of the input state that the
+       edge settles into, from the same operating points that give Liberty's
+       leakage, over the whole window. The Liberty was characterised again
+       at every corner. clamp0_1 now reads 17.74 and 17.77 fJ at those
+       points, inv_1 6.32 fJ and nand2_1 7.39 and 9.85 fJ.
+     - ``tests/test_energy.py`` simulates every arc of inv_1, nand2_1 and
+       clamp0_1 again at tt_025C_1v80 and ss_100C_1v60, at the largest load
+       with the fastest and slowest input edge, over a window three times as
+       long and with the static draw from an operating point. All 40 entries
+       agree within 10% or 1 fJ, the largest difference being 0.47 fJ.
+       ``tests/test_energy_tables.py`` runs ``gusset.liberty.check_energy`` on
+       every committed Liberty file, which fails on an entry below -10 fJ or
+       one that lies more than 5 fJ above every neighbour in its row and
+       column, or more than 5 fJ below every one. An entry between
+       neighbours on both sides of it passes, because at the slowest input
+       edge the energy falls by more than 5 fJ from load to load (29.2, 23.9,
+       17.2 and 11.6 fJ in inv_1's rise_power at ss), and a rule on the size
+       of the differences alone flags 41 such entries in the four committed
+       files, 10 at ss and 13 and 18 at the fast corners. Two bad
+       entries side by side escape the check, and that case is a strict
+       xfail in the same file.
+   * - **G3** The rated workload misses the sizing rule at ss
+     - Serious
+     - With a 10 ns period the rated chains peaked at only 6.71 times their
+       average ground current at ss_100C_1v60, short of the rule's ten,
+       because the slower chains spread their current.
+     - Each corner of the specification carries a clock_period parameter,
+       16 ns at ss and 10 ns at the others. ``benches/gated_x8.sp`` reads it
+       with ``.csparam`` and runs every chain and every window at it.
+       ``gusset.spice.check_corner`` refuses a garbled parameter, and
+       ``gusset.spice.corner_params`` passes the corner's parameters to the
+       project's own runs.
+     - The footer_x8_peak_ratio row of ``signoff run signoff/gusset.toml``
+       read 10.82 at ss_100C_1v60, within 10 to 12.
+       ``tests/test_slices.py`` checks that every chain source and every
+       pulse that the bench sets moves once per clock_period, and
+       ``tests/test_handcalc.py`` checks the parameters of three corners and
+       refuses five garbled ones.
+   * - **G4** Bounce binds at fast and hot
+     - Serious
+     - The footer's channel resistance rises with heat faster than the
+       low-Vt logic's peak current falls. The rated block of 224 inv_1 that
+       bounced 49.06 mV at ff_n40C_1v95 bounced 55.79 mV at ff_100C_1v95, a
+       corner that the specification did not run.
+     - The specification runs every bench at ff_100C_1v95 as well. footer_x8
+       keeps its eight fingers and is rated for fewer cells. The slice holds
+       the new rated block of 12 chains, 192 inv_1, and
+       ``lib/gusset__ff_100C_1v95.lib`` is committed with its
+       ``[[corner]]`` entry.
+     - In ``signoff run signoff/gusset.toml`` the slice bounced 46.27 mV at
+       ff_100C_1v95, and 51.74 mV with a 13th chain, so footer_x8_rated_cells
+       reads 192 there. footer_x8_bounce holds at all four corners. The fault
+       ``footer_half_fingers`` bounces 82.3 mV at ff_100C_1v95 and is caught.
+       The rebuilt check holds all four committed Liberty files to a fresh
+       characterisation.
+   * - **G5** The gated benches will outgrow the CI budget
+     - Serious
+     - gated_x8, gated_x16 and header_x8 at four corners, with faults that
+       run whole decks again, come to 35 to 46 CPU minutes before DRC, LVS
+       and the arcs.
+     - The sleep figures move to an operating-point bench of their own, and
+       each issue that adds a bench measures CI on two cores and splits
+       what grows past its step.
+     - ``gusset:spec:footer_x16_*`` and ``gusset:spec:header_x8_*``, whose
+       benches are not built yet.
+   * - **G6** gating_ratio at cold slow corners
+     - Serious
+     - At ss, -40 C and 1.28 V the gated n+ junctions leak about 0.3 pA
+       into the substrate in sleep, which no footer can cut, so the ratio is
+       about 0.02 against 0.01 on a correct design.
+     - Where a cold slow corner is run, gating_ratio is judged at the warm
+       corners with the reason stated, and the absolute sleep current is
+       bounded at the cold ones.
+     - ``study:corners``, which runs the benches at -40 C, and the
+       low-supply corner that follows it.
+   * - **G7** The nwell columns do not fit twelve sites
+     - Minor
+     - Eight fingers with a contact on every stripe span 3.97 um, and each
+       nwell column needs 0.84 um (nwell.1) and 0.34 um to the n+ diffusion
+       (difftap.9), 6.33 um against 5.52 um.
+     - footer_x8 takes the least number of sites that holds the diffusion
+       and both columns, from the rule table: 14 sites, 6.44 by 5.44 um and
+       35.03 um2.
+     - ``tests/test_switches.py`` checks the site count, a rule edit that
+       pushes it to 15, and a cell one site short, which is refused. The drc
+       check of ``signoff run signoff/gusset.toml`` passes on the cell.
+   * - **G8** make corners and make mc leave the models' range
+     - Minor
+     - The nominal supply plus 10% leaves the kit's highest corner of
+       1.95 V, and 300 mismatch samples of the whole bench with its rated
+       count search take about 75 CPU hours.
+     - The sweep runs 1.60, 1.80 and 1.95 V at -40, 25 and 100 C, and
+       mismatch runs the rated block's bounce transient and the sleep
+       operating points only, for as many samples as finish in about two
+       hours on eight cores.
+     - ``study:corners`` and ``study:mismatch``.

@@ -26,7 +26,7 @@ All names carry the prefix `gusset__`. The footer uses nfet_01v8 at L = 0.18 um 
 | inv_1 | Y = !A | nfet 0.42, pfet 0.65 | 4 | 5.00 | The nfet is the narrowest the models cover, and the pfet is the tallest single finger that the lvtn keep-out allows |
 | nand2_1 | Y = !(A & B) | nfets 0.50 in series, pfets 0.65 in parallel | 5 | 6.26 | The series nfets are as wide as the channel's poly contacts allow, and the pfets match inv_1 |
 | tap_vgnd | substrate and nwell tie of a footer-gated row | p-tap, n-tap | 1 | 1.25 | One licon column of each tap fits a single site |
-| footer_x8 | VGND = VSS while SLEEP_B is high | 8 fingers of nfet_01v8, 4.59 each, at L = 0.18 um | 14, double height | 35.03 | The fingers run the full height of two rows under the middle rail, and eight of them hold the rated block of 224 inv_1 at 50 mV. Their 3.97 um of diffusion, with a tapped nwell column of nwell.1 at each side and difftap.9 to each column, needs 6.33 um, which rounds up to 14 sites |
+| footer_x8 | VGND = VSS while SLEEP_B is high | 8 fingers of nfet_01v8, 4.59 each, at L = 0.18 um | 14, double height | 35.03 | The fingers run the full height of two rows under the middle rail, and eight of them hold the rated block of 192 inv_1 at 50 mV at every corner. Their 3.97 um of diffusion, with a tapped nwell column of nwell.1 at each side and difftap.9 to each column, needs 6.33 um, which rounds up to 14 sites |
 | clamp0_1 | X = A & !SLEEP, always on | SLEEP inverter nfet 0.42, pfet 0.42; NAND nfets 0.65 in series, pfets 1.00 in parallel; output nfet 0.65, pfet 1.00 | 9 | 11.26 | The output stage matches the kit's X1 drive, and the NAND shares its diffusion and so its widths |
 
 The areas are the `area_um2` figures of `signoff run signoff/gusset.toml`. The kit's sky130_fd_sc_hd__inv_1 and nand2_1 are 3 sites each (3.75 um2), and its sky130_fd_sc_hd__lpflow_inputiso0p_1, which has the clamp's function, is 6 sites (7.51 um2).
@@ -78,29 +78,29 @@ Every source and drain stripe is strapped on met1 with mcons along its length. T
 
 ### Rated slice and the gated_x8 bench
 
-`gusset/slices.py` builds gusset__slice_footer_x8, the footer's rated block as a real row pair. footer_x8 stands in the middle, 14 chains of 16 inv_1 share the four quarters around it, and a tap_vgnd column stands at both ends of each quarter and after every 6 inv_1. Each stage drives the next over met1, and a met2 strap along the middle rail joins every tap column's VNB to the footer's VSS. The slice is 253.00 by 5.44 um. Sign-off lists it as a block with a schematic that the generator writes from the circuit (`cells/gusset__slice_footer_x8.cdl`) and extracts it flat with wire resistance, as it does the footer. Its Verilog model passes each chain's input to its output while SLEEP_B is high, and sign-off's logic check drives the slice through five input vectors with SLEEP_B high and the virtual ground left to the footer.
+`gusset/slices.py` builds gusset__slice_footer_x8, the footer's rated block as a real row pair. footer_x8 stands in the middle, 12 chains of 16 inv_1 share the four quarters around it, and a tap_vgnd column stands at both ends of each quarter and after every 6 inv_1. Each stage drives the next over met1, and a met2 strap along the middle rail joins every tap column's VNB to the footer's VSS. The slice is 191.36 by 5.44 um. Sign-off lists it as a block with a schematic that the generator writes from the circuit (`cells/gusset__slice_footer_x8.cdl`) and extracts it flat with wire resistance, as it does the footer. Its Verilog model passes each chain's input to its output while SLEEP_B is high, and sign-off's logic check drives the slice through five input vectors with SLEEP_B high and the virtual ground left to the footer.
 
-`benches/gated_x8.sp` runs the slice with every chain started by one clock edge of 100 ps and every cell toggling once per 10 ns. It reads the virtual ground at the far end of the lower rail, where the rise is highest. It then tries one chain more on the same rail to give the rated count. Where the block itself exceeds 50 mV, it holds chains idle instead, from the count that a bounce in proportion to the chains would allow, until it finds the largest count that holds. The wake run starts from the operating point with the switch off. It counts the whole run as the wake time unless the virtual ground starts at its sleep level and ends below a tenth of the supply. The sleep figures are operating points with SLEEP_B low, averaged over both input states. The kit's figure comes from one sky130_fd_sc_hd__inv_1 in each input state on true rails in the same deck, scaled to 224 cells, because ngspice drops an instance multiplier inside the kit's device subcircuits and 448 idle copies would double the time of every transient. The deck also measures footer_x8 alone, switched on with 50 mV across it and switched off with the full supply across it.
+`benches/gated_x8.sp` runs the slice with every chain started by one clock edge of 100 ps and every cell toggling once per clock period. The period is the corner's clock_period parameter in the specification, 16 ns at ss_100C_1v60 and 10 ns at the other corners, so that the slower chains at ss still peak at ten times their average current. The bench reads it through `.csparam`, and each run holds two periods. It reads the virtual ground at the far end of the lower rail, where the rise is highest. It then tries one chain more on the same rail to give the rated count. Where the block itself exceeds 50 mV, it holds chains idle instead, from the count that a bounce in proportion to the chains would allow, until it finds the largest count that holds. The wake run starts from the operating point with the switch off. It counts the whole run as the wake time unless the virtual ground starts at its sleep level and ends below a tenth of the supply. The sleep figures are operating points with SLEEP_B low, averaged over both input states. The kit's figure comes from one sky130_fd_sc_hd__inv_1 in each input state on true rails in the same deck, scaled to the slice's 192 cells, because ngspice drops an instance multiplier inside the kit's device subcircuits, and 448 idle copies doubled the time of every transient on the earlier slice of 224 cells. The deck also measures footer_x8 alone, switched on with 50 mV across it and switched off with the full supply across it.
 
-The table gives the figures of `signoff run signoff/gusset.toml` on the extracted slice. The peak ratio is judged at ss only. Its tt and ff values, the bounce with a 15th chain and the figures of footer_x8 alone come from the bench's run logs of the same run.
+The table gives the figures of `signoff run signoff/gusset.toml` on the extracted slice. The peak ratio is judged at ss only. Its values at the other corners, the bounce with a 13th chain and the figures of footer_x8 alone come from the bench's run logs of the same run.
 
-| Figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | Limit |
-|---|---|---|---|---|
-| Bounce of the virtual ground, 14 chains (mV) | 39.97 | 30.26 | 49.06 | at most 50 |
-| Bounce with a 15th chain (mV) | 43.84 | 32.69 | 52.88 | |
-| Peak over average ground current | 10.59 | 6.71 | 15.23 | 10 to 12 at ss |
-| Rated inv_1 cells | at least 240 | at least 240 | 224 | at least 32 |
-| Wake time (ns) | 0.109 | 0.124 | 0.099 | at most 5 |
-| In-rush current (mA) | 4.32 | 2.69 | 6.60 | at most 20 |
-| Sleep current of the slice (nA) | 0.00939 | 0.836 | 0.00091 | |
-| Sleep over switched-on current | 3.4e-5 | 1.1e-3 | 8.3e-6 | at most 0.01 |
-| Sleep over 224 kit inv_1 | 0.052 | 1.15 | 0.0017 | at most 1, a stretch limit |
-| footer_x8 alone, on-resistance with 50 mV across it (ohm) | 37.4 | 51.2 | 28.7 | |
-| footer_x8 alone, off current with the full supply across it (pA) | 9.85 | 402 | 0.095 | |
+| Figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | ff_100C_1v95 | Limit |
+|---|---|---|---|---|---|
+| Bounce of the virtual ground, 12 chains (mV) | 32.82 | 25.28 | 40.18 | 46.27 | at most 50 |
+| Bounce with a 13th chain (mV) | 36.81 | 27.51 | 44.01 | 51.74 | |
+| Peak over average ground current | 10.74 | 10.82 | 15.76 | 7.78 | 10 to 12 at ss |
+| Rated inv_1 cells | at least 208 | at least 208 | at least 208 | 192 | at least 32 |
+| Wake time (ns) | 0.092 | 0.107 | 0.081 | 0.130 | at most 5 |
+| In-rush current (mA) | 4.28 | 2.70 | 6.47 | 5.66 | at most 20 |
+| Sleep current of the slice (nA) | 0.00920 | 0.764 | 0.00078 | 1.38 | |
+| Sleep over switched-on current | 3.8e-5 | 1.2e-3 | 8.3e-6 | 2.7e-5 | at most 0.01 |
+| Sleep over 192 kit inv_1 | 0.059 | 1.23 | 0.0017 | 0.062 | at most 1, a stretch limit |
+| footer_x8 alone, on-resistance with 50 mV across it (ohm) | 37.5 | 51.2 | 28.7 | 40.6 | |
+| footer_x8 alone, off current with the full supply across it (pA) | 9.85 | 402 | 0.087 | 1077 | |
 
-The bounce binds at ff_n40C_1v95, where a 15th chain would take it past 50 mV, so the rated block is 14 chains, 224 inv_1 for 35.03 um2 of footer. The bench's search stops one chain past the slice, so at tt and ss the rated count is only known to be at least 240. The peak ratio at ss falls short of the sizing rule's 10 and stands in `signoff/pending` with its reason. At ss_100C_1v60 the virtual ground floats to 1.38 V in sleep, and the low-Vt n+ diffusions leak into the grounded substrate as much again as the footer's channel, so the slice draws slightly more than the kit's inverters there.
+The bounce binds at ff_100C_1v95. There the footer's channel resistance is highest against the logic's peak current, and a 13th chain takes the bounce past 50 mV, so the rated block is 12 chains, 192 inv_1. footer_x8 keeps its eight fingers and is rated for fewer cells, rather than growing its channel to hold the 224 cells that it held at the three other corners. Its name then keeps saying what it is, and a block that needs more cells per footer column takes footer_x16. The footer's 35.03 um2 is 3.6% of the 960.92 um2 of the 192 inv_1 it serves, and 3.5% once the slice's 36 tap_vgnd cells are counted in. The bench's search stops one chain past the slice, so at the other corners the rated count is only known to be at least 208. At ss_100C_1v60 the virtual ground floats to 1.38 V in sleep, and the low-Vt n+ diffusions leak into the grounded substrate as much again as the footer's channel, so the slice draws slightly more than the kit's inverters there.
 
-`tests/test_gated.py` reads the same run and holds three figures to hand calculations from `gusset/handcalc.py`. The bounce at ss is within 30% of the peak ground current times the resistance of the footer's channel, contacts and straps and of the rail to the far end, 28.07 against 30.26 mV. The footer alone is within 30% of the same parts without the rail, 32.15 against 37.44 ohm at tt and 45.40 against 51.17 ohm at ss. The sleep current is within a factor of 2 of the footer's width times the off current per um of one finger at tt (0.00993 against 0.00939 nA). At ss that figure comes to 0.385 nA, under half the slice's 0.836 nA, because it leaves out the junctions, and the case stands as a strict xfail.
+`tests/test_gated.py` reads the same run and holds three figures to hand calculations from `gusset/handcalc.py`. The bounce at ss is within 30% of the peak ground current times the resistance of the footer's channel, contacts and straps and of the rail to the far end, 23.68 against 25.28 mV. The footer alone is within 30% of the same parts without the rail, 32.15 against 37.46 ohm at tt and 45.40 against 51.19 ohm at ss. The sleep current at tt lies within 0.7 to 1.4 times the footer's width times the off current per um of one finger (0.00993 against 0.00920 nA). At ss that figure comes to 0.385 nA, half the slice's 0.764 nA, because it leaves out the junctions, and the case stands as a strict xfail.
 
 ### Planted faults
 
@@ -112,7 +112,7 @@ Each fault is a patch in `tests/faults/` that sign-off applies to a copy of the 
 | tap_vnb_on_virtual_rail | An li1 tie from tap_vgnd's p-tap to the VGND rail | LVS of the slice, and footer_x8_sleep_leak |
 | footer_half_fingers | footer_x8 drawn with four fingers | footer_x8_bounce |
 
-The tap fault's second entry is not caught. The tie joins the slice's VGND and VSS ports on the substrate's net, and signoff then refuses to extract the slice, so footer_x8_sleep_leak gets no value. `signoff/pending` lists it as a 'tool:' row, and `tests/test_gated.py` stands in. It ties VGND to VSS on the clean extracted slice and reads gating_ratio 1.0, against 3.4e-5 without the tie, at tt.
+The tap fault's second entry is not caught. The tie joins the slice's VGND and VSS ports on the substrate's net, and signoff then refuses to extract the slice, so footer_x8_sleep_leak gets no value. `signoff/pending` lists it as a 'tool:' row, and `tests/test_gated.py` stands in. It ties VGND to VSS on the clean extracted slice and reads gating_ratio 1.0, against 3.85e-5 without the tie, at tt.
 
 ## Output clamp
 
@@ -125,12 +125,13 @@ The clamp bench, `benches/clamp.sp`, asserts SLEEP and reads the supply current 
 | tt_025C_1v80 | 3.9 | 1.2e-7 |
 | ss_100C_1v60 | 9.3 | 3.9e-7 |
 | ff_n40C_1v95 | 9.6 | 2.3e-7 |
+| ff_100C_1v95 | 280 | 1.4e-5 |
 
-The limits are 10 nA and 10%. At tt and ff the off pfet_01v8_hvt devices of the SLEEP inverter and the output stage carry nearly all of the sleep current. At ss_100C_1v60 the reverse-biased drains of n1, sb and X leak as much again as the channels. `tests/test_clamp.py` holds the ss figure to one-device runs of the three off devices, each given its drain's area and perimeter as drawn.
+The limits are 10 nA and 10%. The sleep current is highest at fast and hot, where it still lies 36 times inside its limit. At tt and ff_n40C_1v95 the off pfet_01v8_hvt devices of the SLEEP inverter and the output stage carry nearly all of the sleep current. At ss_100C_1v60 the reverse-biased drains of n1, sb and X leak as much again as the channels. `tests/test_clamp.py` holds the ss figure to one-device runs of the three off devices, each given its drain's area and perimeter as drawn.
 
 ## Characterisation
 
-`python -m gusset characterise` writes `build/lib/gusset__CORNER.lib` for tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, the corners of the specification. It simulates the netlist that `signoff extract signoff/gusset.toml CELL` writes to `build/extracted`, with the kit's combined models, at gmin and abstol of 1e-15. Each cell's tables lie on its nearest kit cell's index values at the same corner, seven input transitions by seven loads, and use the kit's thresholds.
+`python -m gusset characterise` writes `build/lib/gusset__CORNER.lib` for tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, the corners of the specification. It simulates the netlist that `signoff extract signoff/gusset.toml CELL` writes to `build/extracted`, with the kit's combined models, at gmin and abstol of 1e-15. Each cell's tables lie on its nearest kit cell's index values at the same corner, seven input transitions by seven loads, and use the kit's thresholds.
 
 | Figure | How it is measured |
 |---|---|
@@ -141,7 +142,7 @@ The limits are 10 nA and 10%. At tt and ff the off pfet_01v8_hvt devices of the 
 | Pin capacitance | Charge that the input's source delivers over each edge at the third transition and load, over the supply, the largest over side states |
 | Leakage | Supply power at the operating point in each input state, and cell_leakage_power their mean |
 
-One ngspice run holds one row of the grid and one group of its loads, with every arc in every side state side by side as separate copies of the cell, each on its own supply source. The kit cell's tables size each run. Its window holds the input ramp and 2.5 times the kit cell's delay plus three slews, and its largest time step is a sixth of the kit cell's fastest output slew. A run is made again with a longer window if any output has not settled within 1% of its rail, or with a finer step if any output edge spans fewer than four steps. Runs have their own folders under `build/characterise`, one ngspice thread each and a fixed seed, and `--jobs` sets how many run at once (by default, the cores that the process may use). On one core of this machine, with `taskset -c 2 python -m gusset characterise --jobs 1`, the three corners of the five cells took 101 s, from 1 s for footer_x8 at a corner to 25 s for clamp0_1 at ss_100C_1v60.
+One ngspice run holds one row of the grid and one group of its loads, with every arc in every side state side by side as separate copies of the cell, each on its own supply source. The kit cell's tables size each run. Its window holds the input ramp and 2.5 times the kit cell's delay plus three slews, and its largest time step is a sixth of the kit cell's fastest output slew. A run is made again with a longer window if any output has not settled within 1% of its rail, or with a finer step if any output edge spans fewer than four steps. Runs have their own folders under `build/characterise`, one ngspice thread each and a fixed seed, and `--jobs` sets how many run at once (by default, the cores that the process may use). On one core of this machine, with `taskset -c 7 python -m gusset characterise --jobs 1`, the four corners of the five cells took 94 s, from under 1 s for footer_x8 at a corner to 17 s for clamp0_1 at ss_100C_1v60.
 
 footer_x8 has no timing arc. Its Liberty gives the SLEEP_B capacitance, `switch_cell_type`, and a VGND pg_pin of type internal_ground whose `switch_function` is `!SLEEP_B` and `pg_function` is VSS. clamp0_1 is marked `is_isolation_cell`, with SLEEP as its enable pin and A as its data pin. Every cell gives its pg_pin groups. tap_vgnd gives its area and rails only.
 
