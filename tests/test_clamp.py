@@ -78,11 +78,14 @@ def drain_region(cell, column, side):
 @pytest.fixture(scope="module")
 def measured():
     """clamp.float_na on the extracted layout at the chosen corner, from signoff."""
-    assert shutil.which("signoff"), "signoff is not on the PATH"
+    # Fail through pytest.fail, not assert, so that the strict xfail below can't take a missing tool
+    if not shutil.which("signoff"):
+        pytest.fail("signoff is not on the PATH")
     finished = subprocess.run(["signoff", "sim", CONFIG, "clamp", "--corner", CORNER], cwd=ROOT,
                               capture_output=True, text=True, timeout=600)
     print("  " + finished.stdout.strip().replace("\n", "\n  "))
-    assert finished.returncode == 0, finished.stderr
+    if finished.returncode != 0:
+        pytest.fail(f"signoff sim exited with {finished.returncode}: {finished.stderr.strip()}")
     return spice.signoff_value(VALUES, CONFIG, "clamp", "float_na", CORNER, netlist="layout")
 
 
@@ -100,7 +103,7 @@ def hand_figure(folder, junctions=None):
     return hand
 
 
-@pytest.mark.xfail(strict=True, reason=(
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "On the layout at ss_100C_1v60 the reverse-biased drain junctions on n1, sb and X add about 5.2 pA, "
     "which the one-device runs leave out, so the hand figure reads about 0.45 of signoff's"))
 def test_float_current_matches_off_devices(tmp_path, measured):

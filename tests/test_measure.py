@@ -162,6 +162,36 @@ def test_settled_just_inside_and_just_past_the_tolerance():
         measure.settled(time, values, 1.8, 0.016, 1.0)
 
 
+def test_settled_refuses_garbled_waveforms_and_times_outside_the_run():
+    time = np.array([0.0, 1.0, 2.0])
+    values = np.array([0.0, 1.8, 1.8])
+    print("a time just past the end of the run, and just before its start")
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.settled(time, values, 1.8, 0.018, 2.001)
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.settled(time, values, 1.8, 0.018, -0.001)
+    measure.settled(time, values, 1.8, 0.018, 2.0)
+
+    print("a NaN sample, unequal vectors and empty vectors")
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.settled(time, np.array([0.0, float("nan"), 1.8]), 1.8, 0.018, 2.0)
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.settled(np.array([0.0, float("inf"), 2.0]), values, 1.8, 0.018, 2.0)
+    with pytest.raises(measure.MeasureError, match="differ in length"):
+        measure.settled(time, values[:2], 1.8, 0.018, 1.0)
+    with pytest.raises(measure.MeasureError, match="differ in length"):
+        measure.settled([], [], 1.8, 0.018, 0.0)
+
+
+def test_crossing_and_charge_refuse_samples_that_are_not_finite():
+    time, values = ramp(1e-9, 1e-9)
+    values[500] = float("nan")
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.crossing(time, values, 0.9, True, 0, 10e-9)
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.charge(time, values, 0, 10e-9)
+
+
 def test_slowest_picks_the_greatest_delay_in_either_order():
     quick = {"delay": 1.0, "side": "quick"}
     slow = {"delay": 1.001, "side": "slow"}
@@ -208,6 +238,31 @@ def test_read_raw_refuses_missing_or_garbled_files(tmp_path):
     complex_data = raw_file(tmp_path / "ac.raw", ["frequency", "v(a)"], [(0, 0)], flags="complex")
     with pytest.raises(measure.MeasureError, match="complex"):
         measure.read_raw(complex_data)
+
+
+def test_read_raw_refuses_a_wrong_variable_count(tmp_path):
+    print("a header that counts three variables over two named ones, and one that counts one")
+    for count in (3, 1):
+        path = raw_file(tmp_path / f"count{count}.raw", ["time", "v(a)"], [(0, 0), (1, 1)])
+        path.write_bytes(path.read_bytes().replace(b"No. Variables: 2", f"No. Variables: {count}".encode()))
+        with pytest.raises(measure.MeasureError, match=f"2 variables are named, not {count}"):
+            measure.read_raw(path)
+
+
+def test_read_raw_refuses_an_unreadable_variable_line(tmp_path):
+    print("a variable line without its index, and one cut short")
+    for line in (b"\tx\tv(a)\tvoltage", b"\t1\tv(a)"):
+        path = raw_file(tmp_path / "line.raw", ["time", "v(a)"], [(0, 0), (1, 1)])
+        path.write_bytes(path.read_bytes().replace(b"\t1\tv(a)\tvoltage", line))
+        with pytest.raises(measure.MeasureError, match="can't read the variable line"):
+            measure.read_raw(path)
+
+
+def test_read_raw_refuses_a_header_without_counts(tmp_path):
+    path = raw_file(tmp_path / "nocount.raw", ["time", "v(a)"], [(0, 0), (1, 1)])
+    path.write_bytes(path.read_bytes().replace(b"No. Points: 2\n", b""))
+    with pytest.raises(measure.MeasureError, match="lacks its variable or point count"):
+        measure.read_raw(path)
 
 
 def test_printed_values():

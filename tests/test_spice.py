@@ -124,10 +124,12 @@ def test_missing_kit_fails(monkeypatch):
         spice.header()
 
 
-def test_high_gmin_is_refused():
-    print("gmin of 1e-12 S, ngspice's default")
-    with pytest.raises(SpiceError, match="gmin"):
-        spice.header(options={"gmin": 1e-12})
+@pytest.mark.parametrize("name", ["gmin", "abstol"])
+def test_option_just_past_its_limit_is_refused(name):
+    print(f"{name} at its limit of 1e-15, then at 1.01e-15")
+    assert f"{name}=1e-15" in spice.header(options={name: 1e-15})
+    with pytest.raises(SpiceError, match=name):
+        spice.header(options={name: 1.01e-15})
 
 
 # Sign-off values reader

@@ -13,11 +13,19 @@ class MeasureError(ValueError):
     """A waveform or an ngspice output that does not give the figure asked for."""
 
 
+def waveform(time, values, what: str = "waveform") -> tuple[np.ndarray, np.ndarray]:
+    """Time and values as arrays, refused unless they are equal, finite vectors of two points or more."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise MeasureError(f"the {what} has fewer than two points, or its vectors differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"the {what} holds samples that are not finite")
+    return time, values
+
+
 def crossing(time, values, level: float, rising: bool, start: float, stop: float) -> float:
     """The first time in [start, stop] at which the waveform passes level in the given direction."""
-    time, values = np.asarray(time, float), np.asarray(values, float)
-    if time.shape != values.shape or time.size < 2:
-        raise MeasureError("the waveform has fewer than two points, or its vectors differ in length")
+    time, values = waveform(time, values)
     inside = np.nonzero((time >= start) & (time <= stop))[0]
     if inside.size < 2:
         raise MeasureError(f"the waveform has fewer than two points between {start:g} and {stop:g} s")
@@ -57,9 +65,7 @@ def delay(time, output, vdd: float, input_time: float, rising: bool, start: floa
 
 def charge(time, current, start: float, stop: float) -> float:
     """The integral of a current over [start, stop], with its ends interpolated."""
-    time, current = np.asarray(time, float), np.asarray(current, float)
-    if time.shape != current.shape or time.size < 2:
-        raise MeasureError("the current has fewer than two points, or its vectors differ in length")
+    time, current = waveform(time, current, "current")
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
     inside = (time > start) & (time < stop)
@@ -106,7 +112,10 @@ class Coarse(MeasureError):
 
 def settled(time, values, target: float, tolerance: float, at: float) -> None:
     """Fail unless the waveform lies within tolerance of target at the time given."""
-    value = float(np.interp(at, np.asarray(time, float), np.asarray(values, float)))
+    time, values = waveform(time, values)
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    value = float(np.interp(at, time, values))
     if abs(value - target) > tolerance:
         raise Unsettled(f"the output is {value:.4g} V at {at:g} s, not within {tolerance:g} V of {target:g} V")
 
