@@ -1,5 +1,7 @@
 """Characteriser arcs, plans, decks and tables"""
 
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -10,6 +12,7 @@ from gusset.characterise import library, logic, measure, run
 
 CORNER = {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}
 NS = 1e-9
+PF = 1e-12
 
 
 # Functions and arcs
@@ -248,6 +251,98 @@ def test_measure_plan_refuses_missing_vectors_and_currents():
         run.measure_plan(plan, {"Y": "!A"}, waves, {"i(vs1)": 0.0, "i(vs2)": 0.0})
     with pytest.raises(measure.MeasureError, match="printed"):
         run.measure_plan(plan, {"Y": "!A"}, inverter_waves(plan), {"i(vs1)": 0.0})
+
+
+# Input capacitance by edge
+
+FC = 1e-15
+
+# Charge in C that each xor copy's input takes on its rising and falling edge, by copy number. A's side states
+# give the larger rise and the larger fall from different copies, and so do B's.
+XOR_CHARGES = {0: (2.0 * FC, 3.0 * FC), 1: (2.5 * FC, 1.0 * FC), 2: (4.0 * FC, 1.5 * FC), 3: (3.5 * FC, 2.0 * FC)}
+
+
+def xor_plan():
+    arcs = logic.arcs({"X": "A ^ B"}, ["A", "B"])
+    return decks.plans("cell", CORNER, arcs, ["A", "B"], (0.06,), (0.002,))[(0, 0)]
+
+
+def ideal_waves(plan, function, charges, delay=0.05, edge_time=0.1):
+    """An ideal cell's output after each input edge of every arc copy, and each input source's current.
+
+    charges gives each copy's input charge on the rising and the falling edge, which its source moves in a
+    trapezoid over the input ramp. The source pushes the charge in on the rising edge, so it reads negative there.
+    """
+    time = np.linspace(0, plan.stop, 200001) * NS
+    waves = {"time": time}
+    for copy in plan.copies:
+        if copy.role == "leakage":
+            continue
+        side = dict(copy.side)
+
+        # Draw the output between the levels before and after each edge
+        levels = [logic.evaluate(function, {**side, copy.pin: value}) * plan.vdd for value in (0, 1, 0)]
+        points, values = [0.0], [levels[0]]
+        for edge in (0, 1):
+            middle = plan.input_crossing(copy, edge) + delay
+            points += [middle - edge_time / 2, middle + edge_time / 2]
+            values += [levels[edge], levels[edge + 1]]
+        points.append(plan.stop)
+        values.append(levels[0])
+        waves[f"v({copy.output_node}_{copy.output.lower()})"] = np.interp(time / NS, points, values)
+        waves[f"i({copy.supply})"] = np.zeros_like(time)
+
+        # Move each edge's charge over its input ramp
+        ramp = plan.ramp(copy.slew)
+        source = np.zeros_like(time)
+        for edge, charge in enumerate(charges[copy.number]):
+            start = plan.window(edge)[0]
+            height = (-1 if edge == 0 else 1) * charge / (0.75 * ramp * NS)
+            source += np.interp(time / NS, [start, start + ramp / 4, start + 3 * ramp / 4, start + ramp],
+                                [0, height, height, 0], left=0, right=0)
+        waves[f"i({copy.source})"] = source
+    return waves
+
+
+def xor_leakage(plan):
+    return {f"i({copy.supply})": -1e-12 for copy in plan.copies if copy.role == "leakage"}
+
+
+def test_ideal_waves_move_the_charges_given():
+    plan = xor_plan()
+    waves = ideal_waves(plan, "A ^ B", XOR_CHARGES)
+    for number, (up, down) in XOR_CHARGES.items():
+        windows = [[value * NS for value in plan.window(edge)] for edge in (0, 1)]
+        moved = [measure.charge(waves["time"], waves[f"i(vin{number})"], *window) for window in windows]
+        print(f"copy {number}: {moved[0] / FC:.4f} fC on the rise and {moved[1] / FC:.4f} fC on the fall")
+        assert moved == [pytest.approx(-up, rel=1e-4), pytest.approx(down, rel=1e-4)]
+
+
+@pytest.mark.parametrize("order", ["as planned", "reversed"])
+def test_measure_plan_names_capacitance_by_input_edge_and_keeps_the_largest_side_state(order):
+    print(f"xor copies {order}: A takes 2 or 2.5 fC on its rise and 3 or 1 fC on its fall, B 4 or 3.5 and 1.5 or 2")
+    plan = xor_plan()
+    sides = [(copy.pin, copy.side) for copy in plan.copies if copy.role == "arc"]
+    assert sides == [("A", (("B", 0),)), ("A", (("B", 1),)), ("B", (("A", 0),)), ("B", (("A", 1),))]
+    waves = ideal_waves(plan, "A ^ B", XOR_CHARGES)
+    if order == "reversed":
+        plan = dataclasses.replace(plan, copies=plan.copies[::-1])
+    found = run.measure_plan(plan, {"X": "A ^ B"}, waves, xor_leakage(plan))["capacitance"]
+    print(f"capacitance {found} pF")
+    vdd = plan.vdd
+    assert set(found) == {"A", "B"}
+    assert found["A"] == {"rise": pytest.approx(2.5 * FC / vdd / PF, rel=1e-3),
+                          "fall": pytest.approx(3.0 * FC / vdd / PF, rel=1e-3)}
+    assert found["B"] == {"rise": pytest.approx(4.0 * FC / vdd / PF, rel=1e-3),
+                          "fall": pytest.approx(2.0 * FC / vdd / PF, rel=1e-3)}
+
+
+def test_measure_plan_refuses_a_missing_input_source():
+    plan = xor_plan()
+    waves = ideal_waves(plan, "A ^ B", XOR_CHARGES)
+    del waves["i(vin1)"]
+    with pytest.raises(measure.MeasureError, match="i\\(vin1\\)"):
+        run.measure_plan(plan, {"X": "A ^ B"}, waves, xor_leakage(plan))
 
 
 def leakage_states(pins, power=0.0):
