@@ -441,6 +441,53 @@ def test_grid_and_guide_of_a_kit_peer():
         library.grid("nokit_corner", "sky130_fd_sc_hd__inv_1")
 
 
+# Tables of a made-up peer on a 2 by 2 grid, by related pin. The largest settling (delay plus three slews) and the
+# least slew each come from a different arc and edge at each grid point.
+PEER_TABLES = {
+    "A": {"cell_rise": ((0.10, 0.20), (0.30, 0.40)), "rise_transition": ((0.05, 0.06), (0.07, 0.02)),
+          "cell_fall": ((0.12, 0.50), (0.20, 0.60)), "fall_transition": ((0.02, 0.04), (0.09, 0.03))},
+    "B": {"cell_rise": ((0.08, 0.22), (0.45, 0.30)), "rise_transition": ((0.04, 0.05), (0.04, 0.10)),
+          "cell_fall": ((0.09, 0.25), (0.25, 0.50)), "fall_transition": ((0.03, 0.01), (0.05, 0.08))},
+}
+
+# Largest settling: A rise, A fall, B rise, B fall. Least slew: A fall, B fall, B rise, A rise.
+PEER_SETTLE = ((0.25, 0.62), (0.57, 0.74))
+PEER_FASTEST = ((0.02, 0.01), (0.04, 0.02))
+
+
+def peer_library(pins, index_2="0.001, 0.01"):
+    """A library of one cell, probe, whose output Y has a timing group for each related pin in the order given."""
+    groups = []
+    for pin in pins:
+        tables = []
+        for kind, rows in PEER_TABLES[pin].items():
+            values = ", ".join('"' + ", ".join(f"{value:g}" for value in row) + '"' for row in rows)
+            axis = index_2 if kind == "cell_rise" and pin == pins[-1] else "0.001, 0.01"
+            tables.append(f'{kind} ("grid") {{ index_1 ("0.01, 0.1"); index_2 ("{axis}"); values ({values}); }}')
+        groups.append(f'timing () {{ related_pin : "{pin}"; {" ".join(tables)} }}')
+    return liberty.parse(f'library (made_up) {{ cell ("probe") {{ pin ("A") {{ direction : input; }} '
+                         f'pin ("B") {{ direction : input; }} '
+                         f'pin ("Y") {{ direction : output; {" ".join(groups)} }} }} }}')
+
+
+@pytest.mark.parametrize("pins", [("A", "B"), ("B", "A")])
+def test_grid_takes_the_largest_settling_and_least_slew_in_either_order(monkeypatch, pins):
+    print(f"a made-up peer with its timing groups related to {' then '.join(pins)}")
+    monkeypatch.setattr(library, "kit_library", lambda corner: peer_library(pins))
+    index_1, index_2, guide = library.grid("tt_025C_1v80", "probe")
+    print(f"settle {guide.settle}, fastest {guide.fastest}")
+    assert (index_1, index_2) == ((0.01, 0.1), (0.001, 0.01))
+    assert guide.settle == tuple(tuple(pytest.approx(value) for value in row) for row in PEER_SETTLE)
+    assert guide.fastest == tuple(tuple(pytest.approx(value) for value in row) for row in PEER_FASTEST)
+
+
+def test_grid_refuses_tables_with_other_index_values(monkeypatch):
+    print("a made-up peer whose last cell_rise table has loads of 0.001 and 0.011 pF")
+    monkeypatch.setattr(library, "kit_library", lambda corner: peer_library(("A", "B"), index_2="0.001, 0.011"))
+    with pytest.raises(library.LibraryError, match="differ in their index values"):
+        library.grid("tt_025C_1v80", "probe")
+
+
 def test_kit_cell_reads_function_and_pins():
     entry, area, supplies = library.kit_cell("tt_025C_1v80", "sky130_fd_sc_hd__nand2_1")
     assert entry.functions == {"Y": "(!A) | (!B)"} and entry.inputs == ("A", "B")
