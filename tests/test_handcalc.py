@@ -363,11 +363,22 @@ def test_channel_of_x4_is_twice_x8(tmp_path):
     print(f"tt_025C_1v80 channel: x8 {ohms8:.3f} ohm, x4 {ohms4:.3f} ohm")
     assert close(ohms4, 2 * ohms8)
 
-    # Check the deck holds the drawn finger
-    deck = (tmp_path / "x8" / "run.sp").read_text()
-    width, length = handcalc.finger_width(x8) / 1000, handcalc.gate_length(x8) / 1000
-    assert f"w={width:g} l={length:g}" in deck
-    assert ".lib" in deck and " tt\n" in deck and ".param vdd=1.8" in deck
+    # Check each deck holds the drawn finger, its drain at vds and its gate at vdd
+    assert handcalc.SMALL_VDS == 0.01
+    for name, cell in (("x8", x8), ("x4", x4)):
+        deck = (tmp_path / name / "run.sp").read_text()
+        width, length = handcalc.finger_width(cell) / 1000, handcalc.gate_length(cell) / 1000
+        assert f"w={width:g} l={length:g}" in deck
+        assert ".lib" in deck and " tt\n" in deck and ".param vdd=1.8" in deck and ".param vds=0.01" in deck
+        assert "vd d 0 {vds}\n" in deck and "vg g 0 {vdd}\n" in deck
+
+    # Drive an x4 finger with the drain at vds and the gate at vdd, then the other way round
+    print("one x4 finger with its drain at 0.01 V and gate at 1.8 V, then its drain at 1.8 V and gate at 0.01 V")
+    on = handcalc.finger_current(x4, "tt_025C_1v80", tmp_path / "on", "{vds}", "{vdd}")
+    swapped = handcalc.finger_current(x4, "tt_025C_1v80", tmp_path / "swapped", "{vdd}", "{vds}")
+    print(f"  {on:.4g} A, then {swapped:.4g} A")
+    assert swapped < 1e-3 * on
+    assert close(ohms4, handcalc.SMALL_VDS / on / 4)
 
 
 def test_off_current_per_um(tmp_path):
