@@ -1,5 +1,7 @@
 """Characteriser arcs, plans, decks and tables"""
 
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -10,6 +12,7 @@ from gusset.characterise import library, logic, measure, run
 
 CORNER = {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}
 NS = 1e-9
+PF = 1e-12
 
 
 # Functions and arcs
@@ -250,6 +253,98 @@ def test_measure_plan_refuses_missing_vectors_and_currents():
         run.measure_plan(plan, {"Y": "!A"}, inverter_waves(plan), {"i(vs1)": 0.0})
 
 
+# Input capacitance by edge
+
+FC = 1e-15
+
+# Charge in C that each xor copy's input takes on its rising and falling edge, by copy number. A's side states
+# give the larger rise and the larger fall from different copies, and so do B's.
+XOR_CHARGES = {0: (2.0 * FC, 3.0 * FC), 1: (2.5 * FC, 1.0 * FC), 2: (4.0 * FC, 1.5 * FC), 3: (3.5 * FC, 2.0 * FC)}
+
+
+def xor_plan():
+    arcs = logic.arcs({"X": "A ^ B"}, ["A", "B"])
+    return decks.plans("cell", CORNER, arcs, ["A", "B"], (0.06,), (0.002,))[(0, 0)]
+
+
+def ideal_waves(plan, function, charges, delay=0.05, edge_time=0.1):
+    """An ideal cell's output after each input edge of every arc copy, and each input source's current.
+
+    charges gives each copy's input charge on the rising and the falling edge, which its source moves in a
+    trapezoid over the input ramp. The source pushes the charge in on the rising edge, so it reads negative there.
+    """
+    time = np.linspace(0, plan.stop, 200001) * NS
+    waves = {"time": time}
+    for copy in plan.copies:
+        if copy.role == "leakage":
+            continue
+        side = dict(copy.side)
+
+        # Draw the output between the levels before and after each edge
+        levels = [logic.evaluate(function, {**side, copy.pin: value}) * plan.vdd for value in (0, 1, 0)]
+        points, values = [0.0], [levels[0]]
+        for edge in (0, 1):
+            middle = plan.input_crossing(copy, edge) + delay
+            points += [middle - edge_time / 2, middle + edge_time / 2]
+            values += [levels[edge], levels[edge + 1]]
+        points.append(plan.stop)
+        values.append(levels[0])
+        waves[f"v({copy.output_node}_{copy.output.lower()})"] = np.interp(time / NS, points, values)
+        waves[f"i({copy.supply})"] = np.zeros_like(time)
+
+        # Move each edge's charge over its input ramp
+        ramp = plan.ramp(copy.slew)
+        source = np.zeros_like(time)
+        for edge, charge in enumerate(charges[copy.number]):
+            start = plan.window(edge)[0]
+            height = (-1 if edge == 0 else 1) * charge / (0.75 * ramp * NS)
+            source += np.interp(time / NS, [start, start + ramp / 4, start + 3 * ramp / 4, start + ramp],
+                                [0, height, height, 0], left=0, right=0)
+        waves[f"i({copy.source})"] = source
+    return waves
+
+
+def xor_leakage(plan):
+    return {f"i({copy.supply})": -1e-12 for copy in plan.copies if copy.role == "leakage"}
+
+
+def test_ideal_waves_move_the_charges_given():
+    plan = xor_plan()
+    waves = ideal_waves(plan, "A ^ B", XOR_CHARGES)
+    for number, (up, down) in XOR_CHARGES.items():
+        windows = [[value * NS for value in plan.window(edge)] for edge in (0, 1)]
+        moved = [measure.charge(waves["time"], waves[f"i(vin{number})"], *window) for window in windows]
+        print(f"copy {number}: {moved[0] / FC:.4f} fC on the rise and {moved[1] / FC:.4f} fC on the fall")
+        assert moved == [pytest.approx(-up, rel=1e-4), pytest.approx(down, rel=1e-4)]
+
+
+@pytest.mark.parametrize("order", ["as planned", "reversed"])
+def test_measure_plan_names_capacitance_by_input_edge_and_keeps_the_largest_side_state(order):
+    print(f"xor copies {order}: A takes 2 or 2.5 fC on its rise and 3 or 1 fC on its fall, B 4 or 3.5 and 1.5 or 2")
+    plan = xor_plan()
+    sides = [(copy.pin, copy.side) for copy in plan.copies if copy.role == "arc"]
+    assert sides == [("A", (("B", 0),)), ("A", (("B", 1),)), ("B", (("A", 0),)), ("B", (("A", 1),))]
+    waves = ideal_waves(plan, "A ^ B", XOR_CHARGES)
+    if order == "reversed":
+        plan = dataclasses.replace(plan, copies=plan.copies[::-1])
+    found = run.measure_plan(plan, {"X": "A ^ B"}, waves, xor_leakage(plan))["capacitance"]
+    print(f"capacitance {found} pF")
+    vdd = plan.vdd
+    assert set(found) == {"A", "B"}
+    assert found["A"] == {"rise": pytest.approx(2.5 * FC / vdd / PF, rel=1e-3),
+                          "fall": pytest.approx(3.0 * FC / vdd / PF, rel=1e-3)}
+    assert found["B"] == {"rise": pytest.approx(4.0 * FC / vdd / PF, rel=1e-3),
+                          "fall": pytest.approx(2.0 * FC / vdd / PF, rel=1e-3)}
+
+
+def test_measure_plan_refuses_a_missing_input_source():
+    plan = xor_plan()
+    waves = ideal_waves(plan, "A ^ B", XOR_CHARGES)
+    del waves["i(vin1)"]
+    with pytest.raises(measure.MeasureError, match="i\\(vin1\\)"):
+        run.measure_plan(plan, {"X": "A ^ B"}, waves, xor_leakage(plan))
+
+
 def leakage_states(pins, power=0.0):
     """Leakage entries of every state of the pins, each with the same power in nW."""
     return [{"when": logic.when(state), "power": power, "state": run.state_key(state)}
@@ -344,6 +439,53 @@ def test_grid_and_guide_of_a_kit_peer():
         library.grid("tt_025C_1v80", "sky130_fd_sc_hd__nocell_1")
     with pytest.raises(library.LibraryError):
         library.grid("nokit_corner", "sky130_fd_sc_hd__inv_1")
+
+
+# Tables of a made-up peer on a 2 by 2 grid, by related pin. The largest settling (delay plus three slews) and the
+# least slew each come from a different arc and edge at each grid point.
+PEER_TABLES = {
+    "A": {"cell_rise": ((0.10, 0.20), (0.30, 0.40)), "rise_transition": ((0.05, 0.06), (0.07, 0.02)),
+          "cell_fall": ((0.12, 0.50), (0.20, 0.60)), "fall_transition": ((0.02, 0.04), (0.09, 0.03))},
+    "B": {"cell_rise": ((0.08, 0.22), (0.45, 0.30)), "rise_transition": ((0.04, 0.05), (0.04, 0.10)),
+          "cell_fall": ((0.09, 0.25), (0.25, 0.50)), "fall_transition": ((0.03, 0.01), (0.05, 0.08))},
+}
+
+# Largest settling: A rise, A fall, B rise, B fall. Least slew: A fall, B fall, B rise, A rise.
+PEER_SETTLE = ((0.25, 0.62), (0.57, 0.74))
+PEER_FASTEST = ((0.02, 0.01), (0.04, 0.02))
+
+
+def peer_library(pins, index_2="0.001, 0.01"):
+    """A library of one cell, probe, whose output Y has a timing group for each related pin in the order given."""
+    groups = []
+    for pin in pins:
+        tables = []
+        for kind, rows in PEER_TABLES[pin].items():
+            values = ", ".join('"' + ", ".join(f"{value:g}" for value in row) + '"' for row in rows)
+            axis = index_2 if kind == "cell_rise" and pin == pins[-1] else "0.001, 0.01"
+            tables.append(f'{kind} ("grid") {{ index_1 ("0.01, 0.1"); index_2 ("{axis}"); values ({values}); }}')
+        groups.append(f'timing () {{ related_pin : "{pin}"; {" ".join(tables)} }}')
+    return liberty.parse(f'library (made_up) {{ cell ("probe") {{ pin ("A") {{ direction : input; }} '
+                         f'pin ("B") {{ direction : input; }} '
+                         f'pin ("Y") {{ direction : output; {" ".join(groups)} }} }} }}')
+
+
+@pytest.mark.parametrize("pins", [("A", "B"), ("B", "A")])
+def test_grid_takes_the_largest_settling_and_least_slew_in_either_order(monkeypatch, pins):
+    print(f"a made-up peer with its timing groups related to {' then '.join(pins)}")
+    monkeypatch.setattr(library, "kit_library", lambda corner: peer_library(pins))
+    index_1, index_2, guide = library.grid("tt_025C_1v80", "probe")
+    print(f"settle {guide.settle}, fastest {guide.fastest}")
+    assert (index_1, index_2) == ((0.01, 0.1), (0.001, 0.01))
+    assert guide.settle == tuple(tuple(pytest.approx(value) for value in row) for row in PEER_SETTLE)
+    assert guide.fastest == tuple(tuple(pytest.approx(value) for value in row) for row in PEER_FASTEST)
+
+
+def test_grid_refuses_tables_with_other_index_values(monkeypatch):
+    print("a made-up peer whose last cell_rise table has loads of 0.001 and 0.011 pF")
+    monkeypatch.setattr(library, "kit_library", lambda corner: peer_library(("A", "B"), index_2="0.001, 0.011"))
+    with pytest.raises(library.LibraryError, match="differ in their index values"):
+        library.grid("tt_025C_1v80", "probe")
 
 
 def test_kit_cell_reads_function_and_pins():
