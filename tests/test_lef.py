@@ -1,13 +1,19 @@
 """LEF writer and reader tests"""
 
 import re
+from pathlib import Path
 
 import pytest
 
 from gusset.cell import Abstract
 from gusset.cells import CELLS
 from gusset.drawing import Box, Pin
-from gusset.views.lef import read_lef, write_lef
+from gusset.views.lef import antenna_areas, read_lef, write_lef
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# The LEF gives areas to six decimals, so an area may differ from the schematic's W x L by half the last place
+ROUNDING = 0.5e-6 * (1 + 1e-9)
 
 
 @pytest.fixture(scope="module", params=list(CELLS))
@@ -65,20 +71,6 @@ def test_round_trip_is_stable(built):
     print(f"{abstract.name}: writing what was read gives the same text")
     text = write_lef(abstract, cell.antenna)
     assert write_lef(read_lef(text)[0], cell.antenna) == text
-
-
-def test_antenna_area(built):
-    cell, abstract = built
-    print(f"{abstract.name}: ANTENNAGATEAREA on each input, none elsewhere")
-    text = write_lef(abstract, cell.antenna)
-    found = {}
-    for block in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1$", text, re.M | re.S):
-        area = re.search(r"ANTENNAGATEAREA (\S+) ;", block[2])
-        if area:
-            found[block[1]] = float(area[1])
-    assert found.keys() == cell.antenna.keys()
-    for name, area in cell.antenna.items():
-        assert found[name] == pytest.approx(area, abs=1e-6)
 
 
 def test_abutment_only_on_met1_supplies():
@@ -171,22 +163,150 @@ def test_unknown_layer_message():
         write_lef(abstract)
 
 
-def test_antenna_gate_area_matches_schematic():
-    print("ANTENNAGATEAREA of each input equals the W x L of the gates it drives in the hand-written CDL")
-    import re
-    from pathlib import Path
-    root = Path(__file__).resolve().parents[1]
-    for name in ("gusset__inv_1", "gusset__nand2_1"):
-        text = (root / "cells" / f"{name}.cdl").read_text()
-        areas = {}
-        for line in text.splitlines():
-            words = line.split()
-            if words and words[0].upper().startswith("M"):
-                sizes = dict(re.findall(r"(\w+)=([\d.]+)", line))
-                gate = words[2]
-                areas[gate] = areas.get(gate, 0) + float(sizes["w"]) * float(sizes["l"])
-        lef = (root / "lef" / f"{name}.lef").read_text()
-        for pin, area in re.findall(r"PIN (\w+)\n(?:.*\n)*?\s*ANTENNAGATEAREA ([\d.]+)", lef):
-            print(f"  {name}/{pin}: LEF {area}, schematic {areas[pin]:.6f}")
-            assert abs(float(area) - areas[pin]) < 1e-6
-        assert areas, f"no devices read from {name}.cdl"
+# Antenna gate area against the schematic
+
+def schematic_gate_areas(text, name):
+    """The gate area in um2, m x W x L summed, that each port of a hand CDL subcircuit drives."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    heads = [number for number, line in enumerate(lines) if line.split()[:2] == [".SUBCKT", name]]
+    if len(heads) != 1:
+        raise ValueError(f"{len(heads)} .SUBCKT {name} lines, not one")
+    ports = lines[heads[0]].split()[2:]
+    areas, closed = {}, False
+    for line in lines[heads[0] + 1:]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].upper() == ".ENDS":
+            closed = True
+            break
+
+        # Refuse what hides gates from this reader
+        if words[0][0].upper() != "M":
+            raise ValueError(f"{name}: {line.strip()!r} is no device line")
+        sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        if len(words) < 6 or "w" not in sizes or "l" not in sizes:
+            raise ValueError(f"{name}: {line.strip()!r} lacks its nets, model, w or l")
+        gate = words[2]
+        areas[gate] = areas.get(gate, 0.0) + float(sizes.get("m", "1")) * float(sizes["w"]) * float(sizes["l"])
+    if not closed:
+        raise ValueError(f"{name}: .SUBCKT has no .ENDS")
+    return {port: area for port, area in areas.items() if port in ports}
+
+
+def check_antenna(lef, cdl, name):
+    """Assert that the pins with ANTENNAGATEAREA are the schematic's gate ports, each with its own area."""
+    found, gates = antenna_areas(lef), schematic_gate_areas(cdl, name)
+    assert sorted(found) == sorted(gates), f"{name}: ANTENNAGATEAREA on {sorted(found)}, gates on {sorted(gates)}"
+    for pin, area in gates.items():
+        print(f"  {name}/{pin}: LEF {found[pin]:.6f}, schematic {area:.6f} um2")
+        assert abs(found[pin] - area) <= ROUNDING, f"{name}/{pin}: LEF {found[pin]}, schematic {area}"
+
+
+def schematic(name):
+    return (ROOT / "cells" / f"{name}.cdl").read_text()
+
+
+def nand2_lef():
+    return (ROOT / "lef" / "gusset__nand2_1.lef").read_text()
+
+
+def without_line(text, pin):
+    """The LEF text with the ANTENNAGATEAREA line of one pin removed."""
+    head = text.index(f"  PIN {pin}\n")
+    start = text.index("    ANTENNAGATEAREA", head)
+    assert start < text.index(f"  END {pin}\n", head), f"PIN {pin} has no ANTENNAGATEAREA line to remove"
+    return text[:start] + text[text.index("\n", start) + 1:]
+
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_schematic_gates_are_the_inputs(name):
+    gates = schematic_gate_areas(schematic(name), name)
+    print(f"{name}: cells/{name}.cdl drives gates from {sorted(gates)}, "
+          f"the registry's inputs are {sorted(CELLS[name].inputs)}")
+    assert sorted(gates) == sorted(CELLS[name].inputs)
+
+
+def test_antenna_area(built):
+    cell, abstract = built
+    print(f"{abstract.name}: ANTENNAGATEAREA of a fresh LEF on the schematic's gate ports alone")
+    check_antenna(write_lef(abstract, cell.antenna), schematic(abstract.name), abstract.name)
+
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_committed_antenna_area(name):
+    print(f"{name}: ANTENNAGATEAREA of lef/{name}.lef on the schematic's gate ports alone")
+    check_antenna((ROOT / "lef" / f"{name}.lef").read_text(), schematic(name), name)
+
+
+def test_antenna_line_removed_from_one_pin():
+    print("nand2_1 with A's ANTENNAGATEAREA removed: B's line is not read for A, and the check fails")
+    text = without_line(nand2_lef(), "A")
+    assert antenna_areas(text) == {"B": pytest.approx(0.4025, abs=1e-9)}
+    with pytest.raises(AssertionError, match=r"ANTENNAGATEAREA on \['B'\], gates on \['A', 'B'\]"):
+        check_antenna(text, schematic("gusset__nand2_1"), "gusset__nand2_1")
+
+
+def test_no_antenna_line():
+    print("nand2_1 with no ANTENNAGATEAREA line: the check fails")
+    text = without_line(without_line(nand2_lef(), "A"), "B")
+    assert "ANTENNAGATEAREA" not in text
+    assert antenna_areas(text) == {}
+    with pytest.raises(AssertionError, match=r"ANTENNAGATEAREA on \[\]"):
+        check_antenna(text, schematic("gusset__nand2_1"), "gusset__nand2_1")
+
+
+@pytest.mark.parametrize("value, holds", [("0.402500", True), ("0.402501", False), ("0.402499", False)])
+def test_antenna_area_just_past_the_rounding(value, holds):
+    print(f"nand2_1 A at {value} um2 against 0.4025 from the schematic: {'held' if holds else 'refused'}")
+    text = nand2_lef().replace("ANTENNAGATEAREA 0.402500 ;", f"ANTENNAGATEAREA {value} ;", 1)
+    if holds:
+        check_antenna(text, schematic("gusset__nand2_1"), "gusset__nand2_1")
+    else:
+        with pytest.raises(AssertionError, match="gusset__nand2_1/A"):
+            check_antenna(text, schematic("gusset__nand2_1"), "gusset__nand2_1")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("ANTENNAGATEAREA 0.402500 ;", "ANTENNAGATEAREA wide ;", "not a number"),
+    ("ANTENNAGATEAREA 0.402500 ;", "ANTENNAGATEAREA nan ;", "not a positive number"),
+    ("ANTENNAGATEAREA 0.402500 ;", "ANTENNAGATEAREA 0.000000 ;", "not a positive number"),
+    ("ANTENNAGATEAREA 0.402500 ;", "ANTENNAGATEAREA 0.402500", "is not ANTENNAGATEAREA area ;"),
+    ("ANTENNAGATEAREA 0.402500 ;", "ANTENNAGATEAREA 0.402500 ;\n    ANTENNAGATEAREA 0.402500 ;", "second"),
+    ("  PIN A\n", "  ANTENNAGATEAREA 0.402500 ;\n  PIN A\n", "outside a PIN block"),
+    ("  END A\n", "", "inside PIN A"),
+    ("  END Y\n", "", "PIN Y has no END Y"),
+    ("  PIN B\n", "  PIN A\n", "PIN A appears twice"),
+])
+def test_antenna_areas_refuse_garbled_text(old, new, message):
+    print(f"{new.strip() or 'no ' + old.strip()!r} in nand2_1's LEF: refused")
+    text = nand2_lef()
+    assert old in text
+    with pytest.raises(ValueError, match=message):
+        antenna_areas(text.replace(old, new, 1))
+
+
+def test_antenna_areas_refuse_empty_text():
+    print("an empty LEF text: refused")
+    with pytest.raises(ValueError, match="no PIN block"):
+        antenna_areas("")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" l=0.35", "", "lacks"),
+    (" w=0.50", " w=wide", "could not convert"),
+    ("MNB Y B mid VNB nfet_01v8_lvt", "XNB Y B mid VNB nand_half", "no device line"),
+    (".ENDS gusset__nand2_1", "", "no .ENDS"),
+    (".SUBCKT gusset__nand2_1", ".SUBCKT gusset__nand2_2", "0 .SUBCKT"),
+])
+def test_schematic_reader_refuses_garbled_text(old, new, message):
+    print(f"{new.strip() or 'no ' + old.strip()!r} in nand2_1's schematic: refused")
+    text = schematic("gusset__nand2_1")
+    assert old in text
+    with pytest.raises(ValueError, match=message):
+        schematic_gate_areas(text.replace(old, new, 1), "gusset__nand2_1")

@@ -1,5 +1,6 @@
 """LEF abstracts"""
 
+import math
 import re
 
 from ..cell import Abstract
@@ -123,3 +124,42 @@ def shapes_of(text):
                 raise ValueError(f"a RECT outside a LAYER or cut short: {line.strip()}")
             shapes.append((layer, Box(*(nanometres(word) for word in words[1:5]))))
     return shapes
+
+
+def antenna_areas(text):
+    """ANTENNAGATEAREA in um2 of each pin of one macro, read within that pin's own PIN block."""
+    areas, names, pin = {}, set(), None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+
+        # Open and close a pin
+        if words[:1] == ["PIN"]:
+            if pin is not None or len(words) != 2:
+                raise ValueError(f"line {number}: {line.strip()!r} opens a pin inside PIN {pin} or is garbled")
+            if words[1] in names:
+                raise ValueError(f"line {number}: PIN {words[1]} appears twice")
+            pin = words[1]
+            names.add(pin)
+        elif pin is not None and words == ["END", pin]:
+            pin = None
+
+        # Read the area, in the plain form that write_lef gives
+        elif "ANTENNAGATEAREA" in words:
+            if pin is None:
+                raise ValueError(f"line {number}: ANTENNAGATEAREA outside a PIN block")
+            if pin in areas:
+                raise ValueError(f"line {number}: PIN {pin} has a second ANTENNAGATEAREA")
+            if len(words) != 3 or words[0] != "ANTENNAGATEAREA" or words[2] != ";":
+                raise ValueError(f"line {number}: {line.strip()!r} is not ANTENNAGATEAREA area ;")
+            try:
+                area = float(words[1])
+            except ValueError:
+                raise ValueError(f"line {number}: the area of PIN {pin} is not a number: {words[1]!r}") from None
+            if not (math.isfinite(area) and area > 0):
+                raise ValueError(f"line {number}: the area of PIN {pin} is {words[1]}, not a positive number")
+            areas[pin] = area
+    if pin is not None:
+        raise ValueError(f"PIN {pin} has no END {pin} line")
+    if not names:
+        raise ValueError("the LEF text has no PIN block")
+    return areas
