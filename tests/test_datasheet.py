@@ -183,20 +183,24 @@ def flat(value):
     return ((value, value), (value, value))
 
 
-def tiny_library(path, timing_groups, power_groups, loads=LOADS, time_unit="1ns"):
-    """One inverter, tiny_inv, whose arc from A holds the given tables, written at every corner."""
+def tiny_library(path, timing_groups, power_groups, loads=LOADS, time_unit="1ns", slews=(0.02, 0.02),
+                 capacitance=0.002, leakage=0.5, area=1.0, extra=""):
+    """One inverter, tiny_inv, whose arc from A holds the given tables, written at every corner.
+
+    slews gives the flat rise and fall transitions, and extra holds further cell groups for the library.
+    """
     timing = "".join(
         f'timing () {{ related_pin : "A"; {lut("cell_rise", rise, loads)} {lut("cell_fall", fall, loads)} '
-        f'{lut("rise_transition", flat(0.02), loads)} {lut("fall_transition", flat(0.02), loads)} }}\n'
+        f'{lut("rise_transition", flat(slews[0]), loads)} {lut("fall_transition", flat(slews[1]), loads)} }}\n'
         for rise, fall in timing_groups)
     power = "".join(
         f'internal_power () {{ related_pin : "A"; {lut("rise_power", rise, loads)} {lut("fall_power", fall, loads)} }}\n'
         for rise, fall in power_groups)
     text = (f'library ("tiny") {{ time_unit : "{time_unit}"; leakage_power_unit : "1nW"; '
             'capacitive_load_unit (1, pf);\n'
-            'cell ("tiny_inv") { area : 1.0; cell_leakage_power : 0.5;\n'
-            'pin ("A") { direction : input; capacitance : 0.002; }\n'
-            f'pin ("Y") {{ direction : output; function : "!A";\n{timing}{power}}} }} }}\n')
+            f'cell ("tiny_inv") {{ area : {area}; cell_leakage_power : {leakage};\n'
+            f'pin ("A") {{ direction : input; capacitance : {capacitance}; }}\n'
+            f'pin ("Y") {{ direction : output; function : "!A";\n{timing}{power}}} }}\n{extra}}}\n')
     path.write_text(text)
     return {corner: path for corner in CORNERS}
 
@@ -438,6 +442,87 @@ def test_arcs_differ_between_corners(tmp_path, report):
     libraries = datasheet.read_libraries(paths)
     with pytest.raises(DatasheetError, match="others at another corner"):
         datasheet.page("tiny_inv", TINY, libraries, libraries, with_area(report, "tiny_inv"))
+
+
+# The gusset and kit columns, from two libraries that differ in every figure
+
+# Each side's figures, and the text that its columns must show
+SIDES = {
+    "gusset": {"rise": 0.020, "fall": 0.022, "slews": (0.010, 0.011), "energy": (0.002, 0.001), "capacitance": 0.002,
+               "leakage": 0.5, "area": 2.0, "tap": 0.125, "tap area": 0.5},
+    "kit": {"rise": 0.030, "fall": 0.033, "slews": (0.015, 0.016), "energy": (0.003, 0.002), "capacitance": 0.0035,
+            "leakage": 0.75, "area": 3.0, "tap": 0.25, "tap area": 0.75},
+}
+SHOWN = {
+    "gusset": {"rise": "20.0", "fall": "22.0", "rise slew": "10.0", "fall slew": "11.0", "energy": "3.00",
+               "leakage": "0.5", "capacitance": "2.00", "area": "2.00", "tap": "0.125", "tap area": "0.50"},
+    "kit": {"rise": "30.0", "fall": "33.0", "rise slew": "15.0", "fall slew": "16.0", "energy": "5.00",
+            "leakage": "0.75", "capacitance": "3.50", "area": "3.00", "tap": "0.25", "tap area": "0.75"},
+}
+TAP = Entry(None, {}, (), kit_peer="tiny_tap")
+
+
+def side_libraries(path, side):
+    """One side's tiny_inv, and a tiny_tap with leakage alone, at every corner."""
+    figures = SIDES[side]
+    tap = (f'cell ("tiny_tap") {{ area : {figures["tap area"]}; cell_leakage_power : {figures["tap"]};\n'
+           'pg_pin ("VGND") { pg_type : "primary_ground"; } }\n')
+    paths = tiny_library(path, [(flat(figures["rise"]), flat(figures["fall"]))], [tuple(map(flat, figures["energy"]))],
+                         slews=figures["slews"], capacitance=figures["capacitance"], leakage=figures["leakage"],
+                         area=figures["area"], extra=tap)
+    return datasheet.read_libraries(paths)
+
+
+def polyline_heights(svg):
+    """The mean SVG y of the solid and of the dashed line. SVG y grows downward, so the slower line has the smaller."""
+    found = {}
+    for line in ElementTree.fromstring(svg).findall(f"{SVG}polyline"):
+        heights = [float(point.split(",")[1]) for point in line.get("points").split()]
+        found["dashed" if line.get("stroke-dasharray") else "solid"] = sum(heights) / len(heights)
+    return found
+
+
+@pytest.mark.parametrize("own, other", [("gusset", "kit"), ("kit", "gusset")])
+def test_each_column_shows_its_own_side(tmp_path, report, own, other):
+    print(f"tiny_inv with the {own} side's figures as the cell and the {other} side's as its peer: "
+          "each column shows its own side's figure")
+    libraries = side_libraries(tmp_path / f"{own}.lib", own)
+    kit_libraries = side_libraries(tmp_path / f"{other}.lib", other)
+    made = datasheet.page("tiny_inv", TINY, libraries, kit_libraries, with_area(report, "tiny_inv"))
+    mine, theirs = SHOWN[own], SHOWN[other]
+
+    # Check the pins, the area and each corner's table
+    assert rows(made.text, "Pins") == [["A", "input", mine["capacitance"], theirs["capacitance"]],
+                                       ["Y", "output", "none", "none"]]
+    assert rows(made.text, "Area") == [["Area (um2)", "1.00", theirs["area"]]]
+    labels = {"rise": "delay, output rising (ps)", "fall": "delay, output falling (ps)",
+              "rise slew": "output slew, rising (ps)", "fall slew": "output slew, falling (ps)",
+              "energy": "internal energy (fJ)"}
+    for corner in CORNERS:
+        print(f"  {corner}")
+        assert rows(made.text, corner) == [
+            *([f"A to Y {label}", mine[key], theirs[key], mine[key], theirs[key]] for key, label in labels.items()),
+            ["Leakage (nW)", mine["leakage"], theirs["leakage"], mine["leakage"], theirs["leakage"]],
+        ]
+
+    # Check that the solid line is the cell's and the dashed one its peer's
+    heights = polyline_heights(made.svg)
+    print(f"  plot: solid line at a mean y of {heights['solid']:.1f}, dashed at {heights['dashed']:.1f}")
+    if SIDES[own]["fall"] > SIDES[other]["fall"]:
+        assert heights["solid"] < heights["dashed"]
+    else:
+        assert heights["solid"] > heights["dashed"]
+
+
+@pytest.mark.parametrize("own, other", [("gusset", "kit"), ("kit", "gusset")])
+def test_each_leakage_column_shows_its_own_side(tmp_path, report, own, other):
+    print(f"tiny_tap, with no timing, from the {own} side and its peer from the {other} side: "
+          "each leakage column shows its own")
+    libraries = side_libraries(tmp_path / f"{own}.lib", own)
+    kit_libraries = side_libraries(tmp_path / f"{other}.lib", other)
+    made = datasheet.page("tiny_tap", TAP, libraries, kit_libraries, with_area(report, "tiny_tap"))
+    assert rows(made.text, "Area") == [["Area (um2)", "1.00", SHOWN[other]["tap area"]]]
+    assert rows(made.text, "Leakage") == [[corner, SHOWN[own]["tap"], SHOWN[other]["tap"]] for corner in CORNERS]
 
 
 def test_units(tmp_path):
