@@ -184,15 +184,15 @@ def test_path_delays_refuse_a_grid_smaller_than_the_typical_point():
 
 
 def test_specify_from_the_committed_typical_liberty():
+    print("nand2_1 in lib/gusset__tt_025C_1v80.lib: each path's rise from cell_rise and fall from cell_fall "
+          "at the third transition and third load")
     top = liberty.read(ROOT / "lib/gusset__tt_025C_1v80.lib")
     paths, slew, load = verilog.path_delays(top, "gusset__nand2_1", ["Y"])
-    assert [(path.pin, path.sense) for path in paths] == [("A", "negative_unate"), ("B", "negative_unate")]
-    timing = top.cell("gusset__nand2_1").pin("Y").find("timing")[0]
-    table = liberty.table(timing.one("cell_rise"))
-    assert (slew, load) == (table.index_1[2], table.index_2[2])
-    assert paths[0].rise == table.values[2][2]
-    lines = verilog.specify(paths)
-    assert lines[1] == f"        (A -=> Y) = ({paths[0].rise:.3f}, {paths[0].fall:.3f});"
+    expected = table_specify(top, "gusset__nand2_1", ["Y"])
+    assert (slew, load) == expected["point"]
+    assert [(path.pin, path.sense, path.rise, path.fall) for path in paths] == expected["paths"]
+    assert verilog.specify(paths) == ["    specify", *expected["lines"], "    endspecify"]
+    assert all(rise != fall for _, _, rise, fall in expected["paths"])
 
 
 def test_path_delays_refuse_a_cell_missing_from_the_liberty():
@@ -213,6 +213,63 @@ def test_committed_models_carry_the_typical_delays():
         if not entry.functions:
             assert "specify" not in text
             continue
-        paths, _, _ = verilog.path_delays(top, name, list(entry.functions))
-        for line in verilog.specify(paths)[1:-1]:
-            assert line in text, f"{name}: {line.strip()}"
+        expected = table_specify(top, name, list(entry.functions))
+        lines = text.splitlines()
+        block = lines[lines.index("    specify") + 1:lines.index("    endspecify")]
+        print(f"  {name}: {' '.join(line.strip() for line in block)}")
+        assert block == expected["lines"], name
+        slew, load = expected["point"]
+        source = f"// specify delays from lib/gusset__tt_025C_1v80.lib at {slew * 1000:.3g} ps and {load * 1000:.3g} fF"
+        assert source in lines, name
+
+
+# The third input transition and the third load of each table, and the arrow of each timing sense
+ROW, COLUMN = 2, 2
+ARROWS = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
+
+
+def table_specify(top, name, outputs):
+    """The specify lines of a cell, written from its cell_rise and cell_fall tables alone."""
+    point, paths, lines = None, [], []
+    for output in outputs:
+        for timing in top.cell(name).pin(output).find("timing"):
+            rise, fall = liberty.table(timing.one("cell_rise")), liberty.table(timing.one("cell_fall"))
+            here = (rise.index_1[ROW], rise.index_2[COLUMN])
+            assert point in (None, here), f"{name}: the arcs' tables differ in their index values"
+            point = here
+            pin, sense = timing.attribute("related_pin"), timing.attribute("timing_sense")
+            delays = (rise.values[ROW][COLUMN], fall.at(*here))
+            paths.append((pin, sense, *delays))
+            lines.append(f"        ({pin} {ARROWS[sense]} {output}) = ({delays[0]:.3f}, {delays[1]:.3f});")
+    assert paths, f"{name}: no timing arc"
+    return {"point": point, "paths": paths, "lines": lines}
+
+
+def grid_text(base, loads="0.001, 0.002, 0.004, 0.008"):
+    """A 4 by 4 table in which each value is base plus 0.01 for each row and 0.001 for each column."""
+    rows = ", ".join('"' + ", ".join(f"{base + 0.01 * row + 0.001 * column:.4f}" for column in range(4)) + '"'
+                     for row in range(4))
+    return f'index_1("0.01, 0.02, 0.05, 0.1"); index_2("{loads}"); values({rows});'
+
+
+def distinct_library(fall_loads="0.001, 0.002, 0.004, 0.008"):
+    """A cell whose two arcs hold tables with no value twice, rise and fall apart."""
+    arcs = "".join(
+        f'timing () {{ related_pin : "{pin}"; timing_sense : "{sense}"; cell_rise ("t") {{ {grid_text(rise)} }} '
+        f'cell_fall ("t") {{ {grid_text(fall, fall_loads)} }} }}\n'
+        for pin, sense, rise, fall in (("A", "positive_unate", 0.1, 0.3), ("B", "negative_unate", 0.5, 0.7)))
+    return liberty.parse(f'library (x) {{ cell (c) {{ pin (Y) {{ direction : output;\n{arcs}}} }} }}')
+
+
+def test_specify_at_the_typical_point_of_distinct_tables():
+    print("two arcs with no table value twice: each delay is the third row and third column of its own table")
+    paths, slew, load = verilog.path_delays(distinct_library(), "c", ["Y"])
+    assert (slew, load) == (0.05, 0.004)
+    assert verilog.specify(paths) == ["    specify", "        (A +=> Y) = (0.122, 0.322);",
+                                      "        (B -=> Y) = (0.522, 0.722);", "    endspecify"]
+
+
+def test_path_delays_refuse_a_fall_table_on_other_loads():
+    print("cell_fall on loads other than cell_rise's: refused, since its third column is at another load")
+    with pytest.raises(verilog.SpecifyError, match="cell_rise and cell_fall"):
+        verilog.path_delays(distinct_library(fall_loads="0.001, 0.002, 0.005, 0.008"), "c", ["Y"])

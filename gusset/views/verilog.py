@@ -43,6 +43,9 @@ def path_delays(library, cell: str, outputs) -> tuple[list[PathDelay], float, fl
                 row, column = TYPICAL_POINT
                 if len(rise.index_1) <= row or len(rise.index_2) <= column:
                     raise SpecifyError(f"{cell}: the tables are smaller than the typical point {TYPICAL_POINT}")
+                if (fall.index_1, fall.index_2) != (rise.index_1, rise.index_2):
+                    raise SpecifyError(f"{cell}: cell_rise and cell_fall from {timing.attribute('related_pin')} "
+                                       "differ in their index values")
                 here = (rise.index_1[row], rise.index_2[column])
                 if point is not None and here != point:
                     raise SpecifyError(f"{cell}: the arcs' tables differ in their index values")
