@@ -139,6 +139,8 @@ def test_written_library_reads_back():
     assert clamp.pin("SLEEP").attribute("isolation_cell_enable_pin") == "true"
     assert clamp.pin("A").attribute("isolation_cell_data_pin") == "true"
     assert clamp.pin("A").number("capacitance") == pytest.approx(0.0021)
+    assert clamp.pin("A").number("rise_capacitance") == pytest.approx(0.002)
+    assert clamp.pin("A").number("fall_capacitance") == pytest.approx(0.0022)
     assert clamp.number("cell_leakage_power") == pytest.approx(1.0)
     timing = {group.attribute("related_pin"): group for group in clamp.pin("X").find("timing")}
     assert timing["A"].attribute("timing_sense") == "positive_unate"
