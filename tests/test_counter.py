@@ -1,0 +1,155 @@
+"""Counter floorplan and placement"""
+
+import os
+import subprocess
+import tempfile
+from pathlib import Path
+
+import pytest
+
+from gusset import block
+from gusset.views import datasheet
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "counter"
+SCRIPTS = ROOT / "block" / "counter"
+ROUTED = ROOT / "build" / "block" / "counter.def"
+NETLIST = ROOT / "build" / "block" / "counter" / "counter.v"
+REPORT = ROOT / "build" / "signoff" / "gusset" / "report.json"
+ROW_HEIGHT = 2720
+
+
+def tcl(script):
+    """Run a few lines of Tcl after the floorplan's parameters and its floor, and return what they print."""
+    source = f"source {SCRIPTS / 'config.tcl'}\nsource {SCRIPTS / 'floor.tcl'}\n{script}\n"
+    with tempfile.NamedTemporaryFile("w", suffix=".tcl") as file:
+        file.write(source)
+        file.flush()
+        result = subprocess.run(["tclsh", file.name], capture_output=True, text=True, timeout=60)
+    if result.returncode:
+        raise AssertionError(f"tclsh failed: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+def config(name):
+    return tcl(f"puts ${name}")
+
+
+def routed():
+    if not ROUTED.is_file():
+        pytest.fail(f"{ROUTED} is missing; make counter writes it")
+    return block.read_def(ROUTED)
+
+
+# Footer floor
+
+@pytest.mark.parametrize("gated, rated, floor", [(0, 192, 0), (1, 192, 1), (192, 192, 1), (193, 192, 2),
+                                                 (384, 192, 2), (385, 192, 3), (49, 48, 2), (48, 49, 1)])
+def test_footer_floor(gated, rated, floor):
+    print(f"floor of {gated} cells at {rated} a footer")
+    assert tcl(f"puts [footer_floor {gated} {rated}]") == str(floor)
+
+
+@pytest.mark.parametrize("gated, rated", [("x", 192), (-1, 192), (49, 0), (49, -3), (49, "1.5"), ("", 192)])
+def test_footer_floor_refuses_garbled_counts(gated, rated):
+    print(f"floor of '{gated}' cells at '{rated}' a footer")
+    with pytest.raises(AssertionError, match="footer_floor"):
+        tcl(f"puts [footer_floor {{{gated}}} {{{rated}}}]")
+
+
+@pytest.mark.parametrize("footers, passes", [(0, False), (1, True)])
+def test_floorplan_holds_the_floor(tmp_path, footers, passes):
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing; make synth writes it")
+    print(f"floorplan with {footers} footers")
+    environment = dict(os.environ, BLOCK_BUILD=str(tmp_path), FOOTERS=str(footers), NETLIST=str(NETLIST))
+    result = subprocess.run(["openroad", "-exit", "-no_init", str(SCRIPTS / "floorplan.tcl")], env=environment,
+                            capture_output=True, text=True, timeout=300, cwd=tmp_path)
+    output = result.stdout + result.stderr
+    assert (result.returncode == 0) == passes, output[-2000:]
+    assert ("more than" in output) != passes
+    assert (tmp_path / "floorplan.odb").is_file() == passes
+
+
+def test_rated_block_is_the_signed_off_one():
+    report = datasheet.read_report(REPORT)
+    figure = report.figures.get("spec.footer_x8_rated_cells")
+    if figure is None:
+        pytest.fail(f"{REPORT} has no figure spec.footer_x8_rated_cells")
+    print(f"floorplan rates {config('rated_cells')} cells a footer, sign-off {figure:g}")
+    assert int(config("rated_cells")) == figure
+
+
+# DEF reader
+
+def test_clean_case_has_nothing_misplaced():
+    design = block.read_def(CASES / "clean.def")
+    assert len(design.components) == 9 and design.regions == {"GATED": [(2760, 5440, 11960, 16320)]}
+    assert block.misplaced(design) == []
+
+
+@pytest.mark.parametrize("case, culprit", [("kit_fill_in_gated_row", "FILL_2_12"), ("gusset_fill_outside", "GATED_FILL_0_9"),
+                                           ("clamp_in_gated_row", "c1"), ("inverter_on_edge", "next_inv_1"),
+                                           ("unknown_master", "x0")])
+def test_misplaced_cells_are_found(case, culprit):
+    print(f"case {case}")
+    found = block.misplaced(block.read_def(CASES / f"{case}.def"))
+    assert [line.split(":")[0] for line in found] == [culprit]
+
+
+@pytest.mark.parametrize("case, message", [("unplaced_component", "unplaced or unreadable"),
+                                           ("count_mismatch", "declares 10 entries and holds 9"),
+                                           ("no_region", "no REGIONS section"), ("missing", "is not there")])
+def test_unreadable_cases_fail(case, message):
+    print(f"case {case}")
+    with pytest.raises(block.BlockError, match=message):
+        block.read_def(CASES / f"{case}.def")
+
+
+def test_garbled_row_fails(tmp_path):
+    text = (CASES / "clean.def").read_text().replace("STEP 460 0 ;", "STEP 460 ;", 1)
+    (tmp_path / "garbled.def").write_text(text)
+    with pytest.raises(block.BlockError, match="unreadable row"):
+        block.read_def(tmp_path / "garbled.def")
+
+
+def test_missing_region_name_fails():
+    with pytest.raises(block.BlockError, match="no region OTHER"):
+        block.misplaced(block.read_def(CASES / "clean.def"), region="OTHER")
+
+
+# Routed block
+
+def test_routed_cells_stand_on_their_side_of_the_region():
+    design = routed()
+    print(f"{len(design.components)} components in {ROUTED}")
+    assert block.misplaced(design) == []
+
+
+def test_routed_footers_stand_in_the_inner_row_pair():
+    design = routed()
+    bottom, top = block.region_span(design, "GATED")
+    footers = [component for component in design.components if component.master == "gusset__footer_x8"]
+    print(f"{len(footers)} footers, region {bottom} to {top}")
+    assert top - bottom == 4 * ROW_HEIGHT
+    assert len(footers) == int(config("footers"))
+    assert all(footer.y == bottom + ROW_HEIGHT and footer.orient == "N" for footer in footers)
+
+
+def test_routed_tap_columns_keep_the_tap_distance():
+    design = routed()
+    pitch = float(config("tap_pitch")) * design.units
+    taps = {}
+    for component in design.components:
+        if component.master in ("gusset__tap_vgnd", "sky130_fd_sc_hd__tapvpwrvgnd_1"):
+            taps.setdefault(component.y, []).append(component.x)
+        elif component.master == "gusset__footer_x8":
+            for y in (component.y, component.y + ROW_HEIGHT):
+                taps.setdefault(y, []).append(component.x)
+    rows = [row for row in design.rows.values() if row[0] == "unithd"]
+    assert sorted(taps) == sorted(row[2] for row in rows)
+    for site, x, y, orient, count, step in rows:
+        columns = sorted(taps[y])
+        gaps = [b - a for a, b in zip([x] + columns, columns + [x + count * step])]
+        print(f"row at {y}: taps at {columns}")
+        assert max(gaps) <= pitch
