@@ -14,7 +14,11 @@ SOURCES := $(shell find gusset rules -name '*.py' -o -name '*.toml') pyproject.t
 	signoff/gusset.toml signoff/kitref.toml lib/gusset__tt_025C_1v80.lib
 STAMP := build/.library
 
-.PHONY: all library views datasheets test clean
+# Counter block: the netlists and what they are made from
+COUNTER := build/block/counter
+COUNTER_SOURCES := rtl/counter.v block/counter/synth.tcl block/counter/nand_map.v lib/gusset__tt_025C_1v80.lib
+
+.PHONY: all library views datasheets synth test clean
 
 all: library
 
@@ -45,6 +49,14 @@ views: library
 # Write the datasheets from the committed Liberty and the last sign-off run
 datasheets: $(BIN)/python
 	$(BIN)/python -m gusset datasheets
+
+# Synthesise the counter onto gusset's gated cells, and onto the kit's inv_1 and nand2_1 for comparison
+synth: $(COUNTER)/counter.v
+
+$(COUNTER)/counter.v $(COUNTER)/counter_kit.v &: $(COUNTER_SOURCES)
+	mkdir -p $(COUNTER)
+	COUNTER_NETLIST=$(COUNTER)/counter.v COUNTER_KIT_NETLIST=$(COUNTER)/counter_kit.v \
+		yosys -q -l $(COUNTER)/synth.log -c block/counter/synth.tcl
 
 # Sign off every configuration, then run the unit tests, which read some figures of those runs, and list what
 # is still open

@@ -1,0 +1,81 @@
+// 8-bit counter block
+
+`default_nettype none
+
+module counter (
+    input  wire       clk,
+    input  wire       reset_n,
+    input  wire       enable,
+    input  wire       SLEEP,
+    input  wire       SLEEP_B,  // footer switches only, which the floorplan places
+    output wire [7:0] count,
+    output wire       tc
+);
+
+    wire       clk_buf;
+    wire [7:0] next_gated;
+    wire [7:0] next_count;
+    wire       tc_gated;
+    reg  [7:0] count_reg;
+
+    // Buffer the clock once
+    // The block is small enough that one kit buffer drives all eight flip-flops instead of a clock tree.
+    sky130_fd_sc_hd__clkbuf_4 clock_buffer (
+        .A(clk),
+        .X(clk_buf)
+    );
+
+    // Next-state logic in the footer-gated region
+    counter_next next_state (
+        .count(count_reg),
+        .enable(enable),
+        .next_count(next_gated),
+        .tc(tc_gated)
+    );
+
+    // Clamp every gated output
+    genvar bit_index;
+    generate
+        for (bit_index = 0; bit_index < 8; bit_index = bit_index + 1) begin : next_clamp
+            gusset__clamp0_1 clamp (
+                .A(next_gated[bit_index]),
+                .SLEEP(SLEEP),
+                .X(next_count[bit_index])
+            );
+        end
+    endgenerate
+
+    gusset__clamp0_1 tc_clamp (
+        .A(tc_gated),
+        .SLEEP(SLEEP),
+        .X(tc)
+    );
+
+    // Always-on count register
+    always @(posedge clk_buf or negedge reset_n) begin
+        if (!reset_n)
+            count_reg <= 8'h00;
+        else
+            count_reg <= next_count;
+    end
+
+    assign count = count_reg;
+
+endmodule
+
+// Next count and terminal count
+// tc is high when enable is high and the count is 0xFF, so it marks the cycle before the count rolls over and
+// can enable a following counter.
+module counter_next (
+    input  wire [7:0] count,
+    input  wire       enable,
+    output wire [7:0] next_count,
+    output wire       tc
+);
+
+    assign next_count = count + {7'd0, enable};
+    assign tc = enable & (&count);
+
+endmodule
+
+`default_nettype wire
