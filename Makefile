@@ -12,15 +12,23 @@ KIT_NETLIST := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_h
 # Everything the library build reads; the build reruns only when one of these changes
 SOURCES := $(shell find gusset rules -name '*.py' -o -name '*.toml') pyproject.toml \
 	signoff/gusset.toml signoff/kitref.toml lib/gusset__tt_025C_1v80.lib
+CELLS_STAMP := build/.cells
 STAMP := build/.library
 
 # Counter block: the netlists and what they are made from
 COUNTER := build/block/counter
 COUNTER_SOURCES := rtl/counter.v block/counter/synth.tcl block/counter/nand_map.v lib/gusset__tt_025C_1v80.lib
+COUNTER_SCRIPTS := block/counter/common.tcl block/counter/config.tcl block/counter/floor.tcl
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+COUNTER_LEF := $(KIT_CELLS)/techlef/sky130_fd_sc_hd__nom.tlef $(KIT_CELLS)/lef/sky130_fd_sc_hd.lef lef/gusset_switch.lef \
+	$(filter-out %slice_footer_x8.lef,$(wildcard lef/gusset__*.lef))
+COUNTER_GDS = $(KIT_CELLS)/gds/sky130_fd_sc_hd.gds $(filter-out %slice_footer_x8.gds,$(wildcard build/gds/gusset__*.gds))
+OPENROAD := openroad -exit -no_init
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all library views datasheets synth test clean
+.PHONY: all library cells views datasheets synth counter counter-picture test clean
 
-all: library
+all: library counter
 
 # Set up the package in its own environment
 $(BIN)/python: pyproject.toml
@@ -30,9 +38,15 @@ $(BIN)/python: pyproject.toml
 
 library: $(STAMP)
 
-# Build the cells, extract and characterise them, and characterise the kit's reference cells the same way
-$(STAMP): $(BIN)/python $(SOURCES)
+cells: $(CELLS_STAMP)
+
+# Build the cells and the footer's slice
+$(CELLS_STAMP): $(BIN)/python $(SOURCES)
 	$(BIN)/python -m gusset build
+	touch $@
+
+# Extract and characterise the cells, and characterise the kit's reference cells the same way
+$(STAMP): $(CELLS_STAMP)
 	$(BIN)/python -m gusset fets
 	$(BIN)/python -m gusset characterise --extract signoff/gusset.toml
 	$(BIN)/python -m gusset characterise $(KITREF_CELLS) --config signoff/kitref.toml --netlist $(KIT_NETLIST) \
@@ -58,9 +72,35 @@ $(COUNTER)/counter.v $(COUNTER)/counter_kit.v &: $(COUNTER_SOURCES)
 	COUNTER_NETLIST=$(COUNTER)/counter.v COUNTER_KIT_NETLIST=$(COUNTER)/counter_kit.v \
 		yosys -q -l $(COUNTER)/synth.log -c block/counter/synth.tcl
 
+# Floorplan, place and route the counter, fill its rows and stream its GDS. Each step prints its own lines and
+# leaves the tool's whole output in a log beside its database.
+counter: build/block/counter.gds
+
+$(COUNTER)/floorplan.odb: block/counter/floorplan.tcl $(COUNTER)/counter.v $(COUNTER_SCRIPTS) $(COUNTER_LEF)
+	$(OPENROAD) $< > $(COUNTER)/floorplan.log 2>&1 || { tail -20 $(COUNTER)/floorplan.log; exit 1; }
+	grep '^floorplan:' $(COUNTER)/floorplan.log
+
+$(COUNTER)/place.odb: block/counter/place.tcl $(COUNTER)/floorplan.odb
+	$(OPENROAD) $< > $(COUNTER)/place.log 2>&1 || { tail -20 $(COUNTER)/place.log; exit 1; }
+	grep '^place:' $(COUNTER)/place.log
+
+build/block/counter.odb build/block/counter.def &: block/counter/route.tcl $(COUNTER)/place.odb
+	$(OPENROAD) $< > $(COUNTER)/route.log 2>&1 || { tail -20 $(COUNTER)/route.log; exit 1; }
+	grep '^route:' $(COUNTER)/route.log
+
+build/block/counter.gds: block/counter/stream.py build/block/counter.def $(CELLS_STAMP)
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "KLAYOUT_PYTHON names no Python with the klayout module"; exit 1; }
+	$(KLAYOUT_PYTHON) $< --def build/block/counter.def --out $@ --lef $(COUNTER_LEF) --gds $(COUNTER_GDS) \
+		> $(COUNTER)/stream.log 2>&1 || { tail -20 $(COUNTER)/stream.log; exit 1; }
+	grep '^stream:' $(COUNTER)/stream.log
+
+# Draw the routed counter for its guide
+counter-picture: build/block/counter.gds
+	$(KLAYOUT_PYTHON) block/counter/picture.py --gds $< --out doc/counter.png
+
 # Sign off every configuration, then run the unit tests, which read some figures of those runs, and list what
 # is still open
-test: $(STAMP)
+test: $(STAMP) build/block/counter.gds
 	status=0; \
 	for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	echo "== unit tests"; $(BIN)/python -m pytest || status=1; \

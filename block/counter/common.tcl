@@ -12,6 +12,7 @@ set kit_dir [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
 set tech_lef [file join $kit_dir techlef sky130_fd_sc_hd__nom.tlef]
 set kit_lef [file join $kit_dir lef sky130_fd_sc_hd.lef]
 set build [expr {[info exists ::env(BLOCK_BUILD)] ? $::env(BLOCK_BUILD) : [file join $root build block counter]}]
+set outputs [file dirname $build]
 file mkdir $build
 
 # Read the kit's technology and cells, then gusset's site and cells
