@@ -579,3 +579,90 @@ are not built yet, and their last column names the open item in
        operating points only, for as many samples as finish in about two
        hours on eight cores.
      - ``study:corners`` and ``study:mismatch``.
+
+Findings of the counter and sizing review
+-----------------------------------------
+
+The plan for the routed counter and the footer sizing study was read again
+before either was built, and seven findings came out of it. S5 was handled in
+the slice before the review, and S7 is covered by the routed counter. The
+others concern parts that are not built yet, and their last column names the
+open item in ``signoff/pending`` that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 28 26 24
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - **S1** The counter's clock edge breaks the footer rating
+     - Serious
+     - The counter's next-state logic is fed straight from flip-flops, so on
+       the 0x7F to 0x80 and 0xFF to 0x00 edges 10 to 20 gates switch within
+       one gate delay. The chains of 16 rate a footer for a peak of 10 to 12
+       times the average, and a cells-per-footer check passes one footer
+       that would bounce 80 to 160 mV.
+     - The counter's footer count comes from a bench of its own gated
+       region, on the netlist extracted from the routed layout, through both
+       rollover edges at every corner. The cells-per-footer floor stays as a
+       floor, and the study rates each footer by the peak current that it
+       carries at 50 mV.
+     - ``block:counter`` and ``study:sizing``. The routed counter has two
+       footers for 49 gated cells, against a floor of one, until the bench
+       sets the count.
+   * - **S2** make corners and make mc as a runner of the project's own
+     - Serious
+     - A worker pool, run folders, seeds and readers of ngspice output would
+       repeat what signoff does with ``[[corner]]`` entries and ``samples``.
+     - ``make corners`` and ``make mc`` call signoff on a study
+       configuration, and a short script turns its values into tables.
+     - ``study:corners`` and ``study:mismatch``
+   * - **S3** The single-device sleep check leaves out half the current
+     - Serious
+     - At ss_100C_1v60 the gated n+ diffusions leak into the substrate about
+       as much as the footer's channel, so footer width times the off current
+       of one finger reads half the slice's sleep current.
+     - The hand figure adds the junction leakage of the gated diffusions
+       and takes the footer's off current at the settled virtual ground, and
+       must agree within 30%.
+     - ``study:sizing``. ``tests/test_gated.py`` holds the ss case as a
+       strict xfail until then.
+   * - **S4** Mismatch run away from the binding corner
+     - Serious
+     - Mismatch sampled at tt and ss alone leaves out the fast corners, where
+       bounce binds and the same load bounces about twice as much.
+     - Mismatch runs at tt, ss and ff_100C_1v95, and the study gives one
+       rating, the least over the corners and the worst sample.
+     - ``study:mismatch``
+   * - **S5** The half-finger fault against a slice of two chains
+     - Serious
+     - With only two chains on the slice, a footer with half its fingers
+       bounces about 45 mV at ff and passes footer_x8_bounce.
+     - The slice holds the rated block, the largest number of chains that
+       keeps the bounce under 50 mV at every corner.
+     - The fault ``footer_half_fingers`` of ``signoff run
+       signoff/gusset.toml``, which bounced 82.3 mV at ff_100C_1v95 on the
+       slice of 12 chains and is caught.
+   * - **S6** A missing flip-flop clamp passes the gate-level test
+     - Minor
+     - Without one D-input clamp, that input is X only while the clock is
+       stopped, and the footer model restores the virtual ground before the
+       clock starts again, so no X is sampled.
+     - The gate-level test fails on X at any input of an always-on cell
+       other than a clamp's A pin, at any time.
+     - ``block:counter``, whose gate-level test is not written yet
+   * - **S7** A footer-gated region of two rows has no place for a footer
+     - Minor
+     - A region bounded by VPWR rails has the rails VPWR, VGND and VPWR if
+       it holds two rows, while a footer needs ground on its outer rails.
+     - A footer-gated region holds four rows, and its footers stand in the
+       inner row pair, whose outer rails are the two virtual-ground rails.
+     - ``make counter``, whose floorplan refuses a region of other than four
+       rows and stands both footers in the inner pair, and the routed check of
+       ``signoff run signoff/gusset.toml``, which passes that block in DRC and
+       LVS. ``tests/test_floorplan.py`` reads the routed DEF and checks that
+       the region is four rows high and that every footer stands on its
+       second row, unflipped.

@@ -17,6 +17,7 @@ ROUTED = ROOT / "build" / "block" / "counter.def"
 NETLIST = ROOT / "build" / "block" / "counter" / "counter.v"
 REPORT = ROOT / "build" / "signoff" / "gusset" / "report.json"
 ROW_HEIGHT = 2720
+FOOTER_WIDTH = 6440
 
 
 def tcl(script):
@@ -139,17 +140,22 @@ def test_routed_footers_stand_in_the_inner_row_pair():
 def test_routed_tap_columns_keep_the_tap_distance():
     design = routed()
     pitch = float(config("tap_pitch")) * design.units
-    taps = {}
+    rows = [row for row in design.rows.values() if row[0] == "unithd"]
+    left, right = rows[0][1], rows[0][1] + rows[0][4] * rows[0][5]
+    taps, footers = {}, []
     for component in design.components:
         if component.master in ("gusset__tap_vgnd", "sky130_fd_sc_hd__tapvpwrvgnd_1"):
-            taps.setdefault(component.y, []).append(component.x)
+            taps.setdefault(component.y, set()).add(component.x)
         elif component.master == "gusset__footer_x8":
-            for y in (component.y, component.y + ROW_HEIGHT):
-                taps.setdefault(y, []).append(component.x)
-    rows = [row for row in design.rows.values() if row[0] == "unithd"]
-    assert sorted(taps) == sorted(row[2] for row in rows)
+            footers.append(component)
+    columns = sorted(set.union(*taps.values()))
+    gaps = [b - a for a, b in zip([left] + columns, columns + [right - 460])]
+    print(f"tap columns at {columns}, {len(footers)} footers")
+    assert len(columns) >= 2 and max(gaps) <= pitch
+
+    # Find a tap in every row of every column, or a footer over it
     for site, x, y, orient, count, step in rows:
-        columns = sorted(taps[y])
-        gaps = [b - a for a, b in zip([x] + columns, columns + [x + count * step])]
-        print(f"row at {y}: taps at {columns}")
-        assert max(gaps) <= pitch
+        for column in columns:
+            covered = any(footer.x <= column < footer.x + FOOTER_WIDTH and footer.y <= y < footer.y + 2 * ROW_HEIGHT
+                          for footer in footers)
+            assert column in taps.get(y, set()) or covered, f"no tap at {column} in the row at {y}"

@@ -82,7 +82,8 @@ foreach inst [$block getInsts] {
 # Lay tap columns no further apart than the tap distance, with the footers on interior columns
 proc plan_columns {width} {
     global tap_pitch footers site_w
-    set count [expr {max(2, int(ceil(($width - 1) * $site_w / $tap_pitch)) + 1, $footers + 2)}]
+    set step [expr {int(floor($tap_pitch / $site_w + 1e-9))}]
+    set count [expr {max(2, int(ceil(($width - 1) / double($step))) + 1, $footers + 2)}]
     set columns {}
     for {set k 0} {$k < $count} {incr k} {
         lappend columns [expr {int(round($k * ($width - 1) / double($count - 1)))}]
