@@ -1,8 +1,10 @@
 """The library's cells"""
 
 import dataclasses
+import functools
 
 from .clamps import clamp0_1
+from .fills import FILL_SITES, fill
 from .inverters import inv_1
 from .nand import nand2_1
 from .switches import footer_x8
@@ -30,3 +32,8 @@ CELLS = {
     "gusset__footer_x8": Entry(footer_x8, {}, ("SLEEP_B",), switch=True,
                                power_model=("bufif1 switch (VGND, VSS, SLEEP_B);",)),
 }
+
+# Add the gated-row fills, which a gated row pair takes in place of the kit's fill
+CELLS.update({f"gusset__fill_{sites}": Entry(functools.partial(fill, sites), {},
+                                              kit_peer=f"sky130_fd_sc_hd__fill_{sites}")
+              for sites in FILL_SITES})

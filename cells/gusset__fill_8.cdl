@@ -1,0 +1,5 @@
+* gusset__fill_8: gated-row fill of 8 unithd sites, with no device
+* The rails, the nwell and the substrate only pass through.
+.SUBCKT gusset__fill_8 VGND VNB VPB VPWR
+*.PININFO VGND:B VNB:B VPB:B VPWR:B
+.ENDS gusset__fill_8
