@@ -19,6 +19,7 @@ from gusset.views.verilog import expression
 
 import connectivity
 from connectivity import touching
+from rule_edits import with_values
 
 ROOT = Path(__file__).resolve().parents[1]
 RULES = rule_table.load()
@@ -31,6 +32,10 @@ PINS = {
     "gusset__tap_vgnd": {},
     "gusset__clamp0_1": {"A": ("INPUT", "SIGNAL"), "SLEEP": ("INPUT", "SIGNAL"), "X": ("OUTPUT", "SIGNAL")},
     "gusset__footer_x8": {"SLEEP_B": ("INPUT", "SIGNAL")},
+    "gusset__fill_1": {},
+    "gusset__fill_2": {},
+    "gusset__fill_4": {},
+    "gusset__fill_8": {},
 }
 SUPPLIES = {"VGND": "GROUND", "VPWR": "POWER", "VNB": "GROUND", "VPB": "POWER", "VSS": "GROUND"}
 TAP_SUPPLIES = ["VGND", "VNB", "VPWR"]
@@ -38,7 +43,7 @@ SWITCH_SUPPLIES = ["VGND", "VPWR", "VSS"]
 ROW_CELLS = [name for name, entry in CELLS.items() if not entry.switch]
 SWITCHES = [name for name, entry in CELLS.items() if entry.switch]
 SLICES = ["gusset__slice_footer_x8"]
-
+FILLS = {"gusset__fill_1": 1, "gusset__fill_2": 2, "gusset__fill_4": 4, "gusset__fill_8": 8}
 
 
 def rule(name):
@@ -231,6 +236,112 @@ def test_tap_has_one_n_tap_on_vpwr(cells):
     found = reach(shapes, start)
     assert ("met1", cell.vpwr_rail) in found
     assert ("met1", cell.vgnd_rail) not in found
+
+
+# Fill cells
+
+DEVICE_LAYERS = ("diff", "tap", "poly", "licon")
+THRESHOLD_LAYERS = ("hvtp", "lvtn")
+
+
+def fill_faults(cell, sites):
+    """Everything that keeps a cell from being a gated-row fill of so many sites, as a list of findings."""
+    faults = [f"draws {layer}" for layer in DEVICE_LAYERS + THRESHOLD_LAYERS if cell.drawing.on(layer)]
+    if cell.width != sites * rule("site.unithd.width"):
+        faults.append(f"is {cell.width} nm wide, not {sites} sites")
+    half, pitch = rule("rail.met1.width") // 2, rule("site.unithd.width")
+    for name, edge in (("VGND", 0), ("VPWR", cell.height)):
+        if Box(0, edge - half, cell.width, edge + half) not in cell.drawing.on("met1"):
+            faults.append(f"has no {name} met1 rail centred on the edge at {edge} nm")
+        centres = sorted(box.center_x for box in cell.drawing.on("mcon") if box.center_y == edge)
+        if centres != [site * pitch + pitch // 2 for site in range(sites)]:
+            faults.append(f"has mcons at {centres} on the {name} rail, not one in the middle of each site")
+    return faults
+
+
+def test_registry_holds_the_four_fills():
+    print(f"the registry's fills: {sorted(name for name in CELLS if 'fill' in name)}")
+    assert sorted(name for name in CELLS if "fill" in name) == sorted(FILLS)
+    for name in FILLS:
+        entry = CELLS[name]
+        assert (entry.functions, entry.inputs, entry.always_on, entry.switch) == ({}, (), False, False), name
+
+
+@pytest.mark.parametrize("name", list(FILLS))
+def test_fill_is_rails_and_wells_only(cells, name):
+    cell = cells[name]
+    print(f"{name}: no {', '.join(DEVICE_LAYERS + THRESHOLD_LAYERS)}, rails on both edges, {FILLS[name]} sites wide")
+    assert fill_faults(cell, FILLS[name]) == []
+    assert cell.kind == "CORE SPACER"
+    assert {layer for layer, _ in cell.drawing.shapes} == {"met1", "li1", "mcon", "areaid.sc", "boundary", "nwell",
+                                                           "nsdm", "psdm"}
+
+
+@pytest.mark.parametrize("layer", DEVICE_LAYERS + THRESHOLD_LAYERS)
+def test_fill_check_finds_a_planted_layer(layer):
+    print(f"gusset__fill_2 with a {layer} box planted in it: the fill check reports it")
+    cell = CELLS["gusset__fill_2"].make()
+    cell.drawing.add(layer, Box(300, 1000, 600, 1400))
+    assert fill_faults(cell, 2) == [f"draws {layer}"]
+
+
+def test_fill_check_finds_a_wrong_width():
+    print("gusset__fill_4 checked as 8 sites and as 2 sites: both refused")
+    cell = CELLS["gusset__fill_4"].make()
+    assert any("not 8 sites" in fault for fault in fill_faults(cell, 8))
+    assert any("not 2 sites" in fault for fault in fill_faults(cell, 2))
+
+
+@pytest.mark.parametrize("rail, shift", [("VGND", 5), ("VGND", -5), ("VPWR", 5), ("VPWR", -5)])
+def test_fill_check_finds_a_rail_off_the_edge(rail, shift):
+    print(f"gusset__fill_1 with its {rail} met1 rail {shift:+d} nm off the edge: refused")
+    cell = CELLS["gusset__fill_1"].make()
+    box = cell.vgnd_rail if rail == "VGND" else cell.vpwr_rail
+    cell.drawing.shapes.remove(("met1", box))
+    cell.drawing.add("met1", box.moved(dy=shift))
+    assert fill_faults(cell, 1) == [f"has no {rail} met1 rail centred on the edge at {box.center_y} nm"]
+
+
+def test_fill_check_finds_a_missing_rail_contact():
+    print("gusset__fill_2 without the mcon of its second site on the VPWR rail: refused")
+    cell = CELLS["gusset__fill_2"].make()
+    contact = next(box for layer, box in cell.drawing.shapes if layer == "mcon" and box.center_x > 460
+                   and box.center_y == cell.height)
+    cell.drawing.shapes.remove(("mcon", contact))
+    assert fill_faults(cell, 2) == ["has mcons at [230] on the VPWR rail, not one in the middle of each site"]
+
+
+@pytest.mark.parametrize("name", list(FILLS))
+def test_fill_wells_and_implant_bands(cells, name):
+    cell = cells[name]
+    well, width, height = rule("row.nwell.bottom"), cell.width, cell.height
+    nwell = cell.drawing.on("nwell")
+    print(f"{name}: nwell {nwell}, nsdm and psdm bands across the cell")
+    assert len(nwell) == 1
+    box = nwell[0]
+    assert (box.bottom, box.top) == (well, height)
+    assert box.width >= rule("nwell.1")
+    assert box.left == -(box.width - width) // 2 and box.right == width - box.left
+    if width >= rule("nwell.1"):
+        assert (box.left, box.right) == (0, width)
+    overhang = rule("nsd.2") // 2
+    assert cell.drawing.on("nsdm") == [Box(0, -overhang, width, rule("row.nsdm.top"))]
+    assert cell.drawing.on("psdm") == [Box(0, rule("row.psdm.bottom"), width, height + overhang)]
+
+
+@pytest.mark.parametrize("least, side", [(0.92, 0), (0.925, 5)])
+def test_fill_nwell_widens_just_past_the_cell(least, side):
+    print(f"gusset__fill_2 under an nwell.1 of {least} um: nwell reaches {side} nm past each side")
+    cell = CELLS["gusset__fill_2"].make(rules=with_values(nwell_1=least))
+    assert cell.drawing.on("nwell")[0].left == -side
+    assert cell.drawing.on("nwell")[0].right == cell.width + side
+
+
+def test_fill_refuses_a_table_without_nwell_1():
+    print("a rule table without nwell.1: the fill is refused")
+    entries = {name: RULES.entry(name) for name in RULES.names() if name != "nwell.1"}
+    with pytest.raises(rule_table.RuleError, match="nwell.1"):
+        CELLS["gusset__fill_1"].make(rules=rule_table.Rules(RULES.path, entries))
 
 
 # Command line

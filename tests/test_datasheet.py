@@ -68,7 +68,8 @@ WORST = {
 }
 AREAS = {
     "gusset__inv_1": 5.0048, "gusset__nand2_1": 6.256, "gusset__tap_vgnd": 1.2512, "gusset__clamp0_1": 11.2608,
-    "gusset__footer_x8": 35.0336, "sky130_fd_sc_hd__inv_1": 3.7536,
+    "gusset__footer_x8": 35.0336, "sky130_fd_sc_hd__inv_1": 3.7536, "gusset__fill_1": 1.2512, "gusset__fill_2": 2.5024,
+    "gusset__fill_4": 5.0048, "gusset__fill_8": 10.0096,
 }
 
 # Cells with no timing, as the characteriser may write them
@@ -86,6 +87,34 @@ NO_TIMING = """
         pg_pin ("VPWR") { pg_type : "primary_power"; }
         pg_pin ("VSS") { pg_type : "primary_ground"; }
         pin ("SLEEP_B") { direction : "input"; capacitance : 0.0351; }
+    }
+    cell ("gusset__fill_1") {
+        area : 1.2512;
+        pg_pin ("VGND") { pg_type : "primary_ground"; }
+        pg_pin ("VPWR") { pg_type : "primary_power"; }
+        pg_pin ("VNB") { pg_type : "pwell"; }
+        pg_pin ("VPB") { pg_type : "nwell"; }
+    }
+    cell ("gusset__fill_2") {
+        area : 2.5024;
+        pg_pin ("VGND") { pg_type : "primary_ground"; }
+        pg_pin ("VPWR") { pg_type : "primary_power"; }
+        pg_pin ("VNB") { pg_type : "pwell"; }
+        pg_pin ("VPB") { pg_type : "nwell"; }
+    }
+    cell ("gusset__fill_4") {
+        area : 5.0048;
+        pg_pin ("VGND") { pg_type : "primary_ground"; }
+        pg_pin ("VPWR") { pg_type : "primary_power"; }
+        pg_pin ("VNB") { pg_type : "pwell"; }
+        pg_pin ("VPB") { pg_type : "nwell"; }
+    }
+    cell ("gusset__fill_8") {
+        area : 10.0096;
+        pg_pin ("VGND") { pg_type : "primary_ground"; }
+        pg_pin ("VPWR") { pg_type : "primary_power"; }
+        pg_pin ("VNB") { pg_type : "pwell"; }
+        pg_pin ("VPB") { pg_type : "nwell"; }
     }
 """
 
@@ -299,7 +328,7 @@ def test_pins_of_another_cell(kit, report):
 
 def test_write_datasheets(stand_in, tmp_path):
     libs, kit_libs = stand_in
-    print("every gusset cell from stand-in Liberty files: five pages and three plots")
+    print("every gusset cell from stand-in Liberty files: nine pages and three plots")
     written = datasheet.write_datasheets(CELLS, libs, kit_libs, write_report(tmp_path / "signoff"), tmp_path / "doc")
     names = sorted(path.name for path in written)
     assert names == sorted([f"{name}.rst" for name in CELLS] + [f"{name}.svg" for name in STAND_INS])
@@ -333,6 +362,14 @@ def test_write_datasheets(stand_in, tmp_path):
     assert "The kit's Liberty files hold no sky130_fd_sc_hd__tapvgnd_1" in tap
     assert "The Liberty files give no leakage for this cell." in tap
     assert "The cell has no signal pins." in tap
+
+    print("  the fills: four supplies and no kit figures, since the kit's Liberty has no fill cell")
+    for sites in (1, 2, 4, 8):
+        fill = (tmp_path / "doc" / f"gusset__fill_{sites}.rst").read_text()
+        assert f"The kit's Liberty files hold no sky130_fd_sc_hd__fill_{sites}" in fill
+        assert sorted(rows(fill, "Pins")) == [["VGND", "primary_ground"], ["VNB", "pwell"], ["VPB", "nwell"],
+                                              ["VPWR", "primary_power"]]
+        assert rows(fill, "Area") == [["Area (um2)", f"{AREAS[f'gusset__fill_{sites}']:.2f}"]]
 
     print("  the clamp: its bench's figures beside its arcs")
     clamp = (tmp_path / "doc" / "gusset__clamp0_1.rst").read_text()

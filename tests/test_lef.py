@@ -310,3 +310,20 @@ def test_schematic_reader_refuses_garbled_text(old, new, message):
     assert old in text
     with pytest.raises(ValueError, match=message):
         schematic_gate_areas(text.replace(old, new, 1), "gusset__nand2_1")
+
+
+# Fill cells
+
+FILLS = [name for name in CELLS if name.startswith("gusset__fill_")]
+
+
+@pytest.mark.parametrize("name", FILLS)
+def test_committed_fill_abstract(name):
+    print(f"lef/{name}.lef: CLASS CORE SPACER on unithd, met1 rails, VPB on nwell, VNB on pwell, and no signal pin")
+    macro = read_lef((ROOT / "lef" / f"{name}.lef").read_text())[0]
+    sites = int(name.rsplit("_", 1)[1])
+    assert (macro.kind, macro.site, macro.width, macro.height) == ("CORE SPACER", "unithd", sites * 460, 2720)
+    layers = {pin.name: {layer for layer, _ in pin.shapes} for pin in macro.pins}
+    assert layers == {"VGND": {"met1"}, "VPWR": {"met1"}, "VNB": {"pwell"}, "VPB": {"nwell"}}
+    assert {pin.use for pin in macro.pins} == {"POWER", "GROUND"}
+    assert {layer for layer, _ in macro.obstructions} == {"li1"}

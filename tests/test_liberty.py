@@ -170,6 +170,26 @@ def test_writer_refuses_a_pin_with_no_capacitance():
         write_liberty("x", CORNER, items, "a test")
 
 
+# Fill cells
+
+FILLS = {name: int(name.rsplit("_", 1)[1]) for name in CELLS if name.startswith("gusset__fill_")}
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "ff_100C_1v95")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_fills_carry_area_and_rails_only(corner):
+    print(f"lib/gusset__{corner}.lib: each fill gives its area and its four pg_pins, and no pin, leakage or timing")
+    top = liberty.read(ROOT / f"lib/gusset__{corner}.lib")
+    for name, sites in FILLS.items():
+        cell = top.cell(name)
+        print(f"  {name}: area {cell.number('area')}")
+        assert cell.number("area") == pytest.approx(sites * 0.46 * 2.72, abs=1e-9)
+        kinds = {group.name: group.attribute("pg_type") for group in cell.find("pg_pin")}
+        assert kinds == {"VGND": "primary_ground", "VPWR": "primary_power", "VNB": "pwell", "VPB": "nwell"}
+        assert cell.find("pin") == [] and cell.find("leakage_power") == []
+        assert "cell_leakage_power" not in cell.attributes
+
+
 # Verilog delays
 
 def test_path_delays_refuse_a_table_that_does_not_fit():
