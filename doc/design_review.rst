@@ -328,10 +328,16 @@ R4 from the sides of a cell to its VPWR edge.
        rows' patches meet at any site offset.
      - The abutment check of signoff 1.6c laid kit cells in checkerboards
        that a block keeping this rule never holds, and its hvtp.1 and hvtp.2
-       items stood in ``signoff/pending`` as a 'tool:' row. Since clamp0_1
-       joined the library, that check's array passes them, so the row is
-       gone, and the check covers the rule with no array of the project's
-       own.
+       items stood in ``signoff/pending`` as a 'tool:' row. After clamp0_1
+       joined the library, that check's array passed them and the row went.
+       With fill_1, fill_2, fill_4 and fill_8 in the library, the array
+       again sets clamp0_1 and kit cells diagonally across a VPWR rail from
+       gated cells, and reports hvtp.1 and hvtp.2 ten times each.
+       ``tests/test_abutment.py`` lays the row arrangements that a block can
+       hold, gated row pairs of every gated cell, fills included, a gated
+       row under an always-on row of kit cells and clamp0_1, and always-on
+       rows alone, through the kit's KLayout deck, which finds no marker of
+       any rule in them.
 
 Findings from the footer
 ------------------------

@@ -28,6 +28,10 @@ All names carry the prefix `gusset__`. The footer uses nfet_01v8 at L = 0.18 um 
 | tap_vgnd | substrate and nwell tie of a footer-gated row | p-tap, n-tap | 1 | 1.25 | One licon column of each tap fits a single site |
 | footer_x8 | VGND = VSS while SLEEP_B is high | 8 fingers of nfet_01v8, 4.59 each, at L = 0.18 um | 14, double height | 35.03 | The fingers run the full height of two rows under the middle rail, and eight of them hold the rated block of 192 inv_1 at 50 mV at every corner. Their 3.97 um of diffusion, with a tapped nwell column of nwell.1 at each side and difftap.9 to each column, needs 6.33 um, which rounds up to 14 sites |
 | clamp0_1 | X = A & !SLEEP, always on | SLEEP inverter nfet 0.42, pfet 0.42; NAND nfets 0.65 in series, pfets 1.00 in parallel; output nfet 0.65, pfet 1.00 | 9 | 11.26 | The output stage matches the kit's X1 drive, and the NAND shares its diffusion and so its widths |
+| fill_1 | fill of a gated row | none | 1 | 1.25 | The narrowest gap. The cell is narrower than nwell.1, so its nwell reaches 0.19 um past each side, as the tap's does |
+| fill_2 | fill of a gated row | none | 2 | 2.50 | With these widths a gap takes at most one fill_1, fill_2 and fill_4 besides its fill_8 cells |
+| fill_4 | fill of a gated row | none | 4 | 5.00 | With these widths a gap takes at most one fill_1, fill_2 and fill_4 besides its fill_8 cells |
+| fill_8 | fill of a gated row | none | 8 | 10.01 | With these widths a gap takes at most one fill_1, fill_2 and fill_4 besides its fill_8 cells |
 
 The areas are the `area_um2` figures of `signoff run signoff/gusset.toml`. The kit's sky130_fd_sc_hd__inv_1 and nand2_1 are 3 sites each (3.75 um2), and its sky130_fd_sc_hd__lpflow_inputiso0p_1, which has the clamp's function, is 6 sites (7.51 um2).
 
@@ -52,6 +56,7 @@ At 1.8 V the low-Vt cells are slower than the kit's. Their gates are 0.35 um lon
 | tap_vgnd | | | VPWR, VGND (met1 rails), VNB (met2, the full cell height) |
 | clamp0_1 | A, SLEEP | X | VPWR, VGND, VPB, VNB |
 | footer_x8 | SLEEP_B | | VGND (both outer met1 rails), VPWR (middle met1 rail, which ties the nwell columns), VSS (met2 bars, on no rail) |
+| fill_1, fill_2, fill_4, fill_8 | | | VPWR, VGND (met1 rails), VPB (nwell), VNB (substrate) |
 
 Signal pins are on li1. VPWR and VGND are the rails of the row, which in a footer-gated row are the true supply and the virtual ground. tap_vgnd joins the substrate to its VNB pin and never to the VGND rail. Its VNB pin runs on met2 through the whole cell, so a column of taps forms one strap, which the block ties to true ground.
 
@@ -59,7 +64,7 @@ Signal pins are on li1. VPWR and VGND are the rails of the row, which in a foote
 
 Every low-Vt cell keeps its lvtn 0.38 um inside its sides and its VPWR edge (lvtn.9), because the kit draws hvtp to the edges of its cells. lvtn also stays 0.19 um above the VGND edge, so that two gated rows that share a VGND rail never bring their lvtn closer than lvtn.2. The nwell edge, the implant bands and the rails follow the kit's unithd cells so that the rows abut.
 
-The kit draws hvtp along the whole VPWR edge of each cell, and a low-Vt cell can't. Keep kit cells, kit fill cells included, out of gated row pairs. Where a gated region meets an always-on region, the boundary falls on a VPWR rail whose always-on row is filled from end to end with cells that carry hvtp. If a kit cell and a gusset low-Vt cell sit diagonally across a VPWR rail from another such pair, the two kit cells' hvtp meet at a corner and break hvtp.1. The abutment check of `signoff run signoff/gusset.toml` lays every pair of cells in every flip, on both sites and beside the kit's cells, through the kit's KLayout deck and Magic.
+The kit draws hvtp along the whole VPWR edge of each cell, and a low-Vt cell can't. Keep kit cells, kit fill cells included, out of gated row pairs, and fill the gaps of a gated row pair with fill_1, fill_2, fill_4 and fill_8. They draw the rails, the nwell and the implant bands of a row cell and nothing else, so they carry no hvtp and no lvtn. Where a gated region meets an always-on region, the boundary falls on a VPWR rail whose always-on row is filled from end to end with cells that carry hvtp. If a kit cell and a gusset low-Vt cell sit diagonally across a VPWR rail from another such pair, the two kit cells' hvtp meet at a corner and break hvtp.1. The abutment check of `signoff run signoff/gusset.toml` lays every pair of cells in every flip, on both sites and beside the kit's cells, through the kit's KLayout deck and Magic. Since the fills joined the library, that check's array also sets clamp0_1 and kit cells diagonally across a VPWR rail from gated cells, which no block holds, and reports hvtp.1 and hvtp.2 there. `tests/test_abutment.py` lays the rows that a block can hold through the kit's KLayout deck, and the deck finds no marker of any rule in them. They are gated row pairs of every gated cell in every pair and mirror, a gated row under an always-on row of kit cells and clamp0_1, and always-on rows alone. The test also lays a fill_1 alone, which is clean, and one whose nwell stops 10 nm short of nwell.1, which the deck reports.
 
 An always-on cell draws hvtp from 1.25 um up to its VPWR edge and out to both sides, as the kit's cells do, so it abuts them in an always-on row with no break in hvtp. Its gates are 0.15 um long, so each poly contact sits on a poly pad that encloses it by licon.8. Where a cell's diffusion graph has no single path, as in clamp0_1, each row is cut into segments of separate diffusion at the same places in both rows, difftap.3 apart.
 
@@ -144,7 +149,7 @@ The limits are 10 nA and 10%. The sleep current is highest at fast and hot, wher
 
 One ngspice run holds one row of the grid and one group of its loads, with every arc in every side state side by side as separate copies of the cell, each on its own supply source. The kit cell's tables size each run. Its window holds the input ramp and 2.5 times the kit cell's delay plus three slews, and its largest time step is a sixth of the kit cell's fastest output slew. A run is made again with a longer window if any output has not settled within 1% of its rail, or with a finer step if any output edge spans fewer than four steps. Runs have their own folders under `build/characterise`, one ngspice thread each and a fixed seed, and `--jobs` sets how many run at once (by default, the cores that the process may use). On one core of this machine, with `taskset -c 7 python -m gusset characterise --jobs 1`, the four corners of the five cells took 94 s, from under 1 s for footer_x8 at a corner to 17 s for clamp0_1 at ss_100C_1v60.
 
-footer_x8 has no timing arc. Its Liberty gives the SLEEP_B capacitance, `switch_cell_type`, and a VGND pg_pin of type internal_ground whose `switch_function` is `!SLEEP_B` and `pg_function` is VSS. clamp0_1 is marked `is_isolation_cell`, with SLEEP as its enable pin and A as its data pin. Every cell gives its pg_pin groups. tap_vgnd gives its area and rails only.
+footer_x8 has no timing arc. Its Liberty gives the SLEEP_B capacitance, `switch_cell_type`, and a VGND pg_pin of type internal_ground whose `switch_function` is `!SLEEP_B` and `pg_function` is VSS. clamp0_1 is marked `is_isolation_cell`, with SLEEP as its enable pin and A as its data pin. Every cell gives its pg_pin groups. tap_vgnd and the fills give their area and rails only.
 
 Each `verilog/CELL.v` carries a specify block whose rise and fall delays are the typical Liberty's at its third transition and third load (53.1 ps and about 3.5 fF).
 
@@ -160,7 +165,7 @@ Sign-off simulates the tables again in its arcs check, and it passes at every co
 
 ## Datasheets
 
-`doc/datasheets/CELL.rst` gives each cell's function, pins, area, and its delay, slew, energy and leakage at every corner beside the kit's nearest cell, with a plot of delay against load at tt (`CELL.svg`). `python -m gusset datasheets` writes them from `lib/`, the kit's Liberty and `build/signoff/gusset/report.json`, and each figure names the file or run it comes from. The footer's page gives the gated_x8 bench's figures from the same report. The kit has no power switch and its Liberty has no tap cell, so those pages have no kit column.
+`doc/datasheets/CELL.rst` gives each cell's function, pins, area, and its delay, slew, energy and leakage at every corner beside the kit's nearest cell, with a plot of delay against load at tt (`CELL.svg`). `python -m gusset datasheets` writes them from `lib/`, the kit's Liberty and `build/signoff/gusset/report.json`, and each figure names the file or run it comes from. The footer's page gives the gated_x8 bench's figures from the same report. The kit has no power switch and its Liberty has no tap or fill cell, so those pages have no kit column.
 
 ## How the generator is built
 
@@ -177,6 +182,7 @@ Sign-off simulates the tables again in its arcs check, and it passes at every co
 | `gusset/characterise/` | The characteriser: arcs from each cell's function, run plans and decks, waveform measurements, and the runs with their worker pool |
 | `gusset/liberty.py` | A Liberty reader, for the kit's tables, the Verilog delays and the datasheets, and the check of the internal energy tables |
 | `gusset/slices.py` | The rated slices of the switches, with their layout, LEF and schematic |
+| `gusset/rows.py` | Rows of placed cells for `tests/test_abutment.py`, with the run of the kit's KLayout deck on them |
 | `gusset/matrix.py` | The FET test structures that `python -m gusset fets` writes to `build/fet` |
 | `gusset/handcalc.py` | The footer's hand resistance and off current, from its drawing, one-device runs and the sheet and contact resistances of the rule table |
 | `gusset/spice.py`, `gusset/kit.py` | Run the project's own ngspice decks on the kit's models, read their figures and sign-off's `spec/values.csv`, and find the kit's files |
