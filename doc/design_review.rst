@@ -337,7 +337,8 @@ R4 from the sides of a cell to its VPWR edge.
        hold, gated row pairs of every gated cell, fills included, a gated
        row under an always-on row of kit cells and clamp0_1, and always-on
        rows alone, through the kit's KLayout deck, which finds no marker of
-       any rule in them.
+       any rule in them. The hvtp.1 and hvtp.2 items of the array stand in
+       ``signoff/pending`` as a 'tool:' row again.
 
 Findings from the footer
 ------------------------
