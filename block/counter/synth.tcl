@@ -7,6 +7,9 @@ yosys -import
 
 set block [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $block]]
+if {![info exists ::env(PDK_ROOT)]} {
+    error "PDK_ROOT is not set"
+}
 set kit_liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set gusset_liberty $root/lib/gusset__tt_025C_1v80.lib
 set gate_map $block/nand_map.v
@@ -24,6 +27,11 @@ set always_on {gusset__clamp0_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__clkbuf
 
 # Remove the last run's netlists, so that a failed run leaves none
 file delete $netlist $kit_netlist
+foreach source [list $kit_liberty $gusset_liberty $gate_map $root/rtl/counter.v] {
+    if {![file isfile $source]} {
+        error "$source is missing"
+    }
+}
 
 # Return what a Yosys command prints
 proc captured {args} {

@@ -1,0 +1,212 @@
+"""Netlist reader and counter netlist checks on small cases"""
+
+import pytest
+
+from gusset import netlist
+from gusset.netlist import GUSSET_LOGIC, KIT_LOGIC, NetlistError
+
+BITS = range(8)
+
+
+def counter_text():
+    """A flat counter netlist with the block's structure: each bit an inverter, a clamp and a register."""
+    lines = [
+        "// small counter case",
+        "module counter(clk, reset_n, enable, SLEEP, SLEEP_B, count, tc);",
+        "  input clk;", "  input reset_n;", "  input enable;", "  input SLEEP;", "  input SLEEP_B;",
+        "  output [7:0] count;", "  wire [7:0] count;", "  output tc;",
+        "  wire clk_buf;", "  wire tc_gated;", "  wire spare;",
+    ]
+    lines += [f"  wire n{bit};\n  wire d{bit};" for bit in BITS]
+    lines.append("  sky130_fd_sc_hd__clkbuf_4 clock_buffer (.A(clk), .X(clk_buf));")
+    for bit in BITS:
+        lines += [
+            f"  gusset__inv_1 next_inv_{bit} (.A(count[{bit}]), .Y(n{bit}));",
+            f"  gusset__clamp0_1 clamp_next_{bit} (.A(n{bit}), .SLEEP(SLEEP), .X(d{bit}));",
+            f"  sky130_fd_sc_hd__dfrtp_1 count_reg_{bit} (.CLK(clk_buf), .D(d{bit}), .Q(count[{bit}]), "
+            ".RESET_B(reset_n));",
+        ]
+    lines += [
+        "  gusset__nand2_1 next_nand_0 (.A(count[0]), .B(enable), .Y(tc_gated));",
+        "  gusset__clamp0_1 clamp_tc (.A(tc_gated), .SLEEP(SLEEP), .X(tc));",
+        "endmodule",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def changed(old, new, count=1):
+    text = counter_text()
+    assert text.count(old) == count, f"{old!r} occurs {text.count(old)} times"
+    return text.replace(old, new)
+
+
+def faults_of(text, gated=GUSSET_LOGIC):
+    found = netlist.faults(netlist.parse(text), gated)
+    print(f"faults: {found}")
+    return found
+
+
+# Reader
+
+def test_reads_the_case():
+    case = netlist.parse(counter_text())
+    print(f"{case.module}: ports {case.ports}, {len(case.instances)} cells")
+    assert case.ports == ["clk", "reset_n", "enable", "SLEEP", "SLEEP_B", "count", "tc"]
+    assert case.widths["count"] == 8 and case.directions["count"] == "output"
+    assert len(case.instances) == 27
+    assert case.instances[1].pins == {"A": "count[0]", "Y": "n0"}
+
+
+def test_reads_escaped_names():
+    case = netlist.parse(changed("gusset__inv_1 next_inv_3 (", "gusset__inv_1 \\next[3].inv  ("))
+    print(f"escaped instance name: {case.instances[10].name}")
+    assert case.instances[10].name == "next[3].inv"
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(NetlistError, match="No such file"):
+        netlist.read(tmp_path / "counter.v")
+    print("a missing netlist is refused")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "holds no module"),
+    ("// nothing but a comment\n", "holds no module"),
+    (counter_text().replace("endmodule\n", ""), "no endmodule"),
+    (counter_text()[:len(counter_text()) // 2], "ends early|no endmodule"),
+    (changed("  wire spare;", "  wire spare # 1;"), "can't read"),
+    (changed("  wire spare;", "  always spare;"), "';' where '\\(' was due"),
+    (changed(".Y(n5)", ".Y(n55)"), "n55, which is not declared"),
+    (changed(".A(count[2])", ".A(count[8])"), r"count\[8\], which is not declared"),
+    (changed(".A(count[2])", ".A(count)"), "the whole bus count"),
+    (changed(".A(count[2])", ".A()"), "left open"),
+    (changed(".A(count[2]), .Y(n2)", ".A(count[2]), .A(count[3]), .Y(n2)"), "connected twice"),
+    (changed("next_inv_4 (", "next_inv_3 ("), "two instances named next_inv_3"),
+    (counter_text() + "module spare();\nendmodule\n", "more follows endmodule"),
+    (changed("  input SLEEP_B;\n", ""), "ports without a direction: SLEEP_B"),
+    (changed("  wire spare;", "  input spare;"), "not in the port list"),
+    (changed("  wire tc_gated;", "  wire [1:0] tc_gated;"), "the whole bus tc_gated"),
+    (changed("  wire [7:0] count;", "  wire [6:0] count;"), "count declared with two widths"),
+    (changed("  wire [7:0] count;", "  wire [7:1] count;"), "does not end at 0"),
+])
+def test_garbled_netlist_is_refused(text, message):
+    with pytest.raises(NetlistError, match=message) as error:
+        netlist.parse(text, "case.v")
+    print(f"refused: {error.value}")
+
+
+# Checks
+
+def test_case_has_no_faults():
+    assert faults_of(counter_text()) == []
+
+
+def test_one_kit_cell_in_the_gusset_map():
+    found = faults_of(changed("gusset__inv_1 next_inv_3 ", "sky130_fd_sc_hd__inv_1 next_inv_3 "))
+    assert found == ["next_inv_3 is a sky130_fd_sc_hd__inv_1, which is not allowed"]
+
+
+def test_every_gusset_cell_in_the_kit_map():
+    found = faults_of(counter_text(), KIT_LOGIC)
+    assert len([fault for fault in found if "not allowed" in fault]) == 9
+
+
+@pytest.mark.parametrize("cell, instance", [
+    ("gusset__inv_2", "next_inv_5"),
+    ("sky130_fd_sc_hd__conb_1", "next_inv_5"),
+    ("sky130_fd_sc_hd__dfrtp_2", "count_reg_5"),
+])
+def test_cell_outside_the_set(cell, instance):
+    kind = "gusset__inv_1" if instance.startswith("next") else "sky130_fd_sc_hd__dfrtp_1"
+    found = faults_of(changed(f"{kind} {instance} ", f"{cell} {instance} "))
+    assert f"{instance} is a {cell}, which is not allowed" in found
+
+
+def test_missing_pin():
+    found = faults_of(changed(".Q(count[1]), .RESET_B(reset_n)", ".Q(count[1])"))
+    assert found == ["count_reg_1 connects pins ['CLK', 'D', 'Q'], not ['CLK', 'D', 'Q', 'RESET_B']"]
+
+
+def test_extra_pin():
+    found = faults_of(changed(".A(n6), .SLEEP(SLEEP)", ".A(n6), .SLEEP(SLEEP), .SLEEP_B(SLEEP_B)"))
+    assert found == ["clamp_next_6 connects pins ['A', 'SLEEP', 'SLEEP_B', 'X'], not ['A', 'SLEEP', 'X']"]
+
+
+def test_assign():
+    found = faults_of(changed("  wire spare;", "  wire spare;\n  assign spare = enable;"))
+    assert found == ["assign spare = enable"]
+
+
+@pytest.mark.parametrize("constant", ["1'b0", "1'h1", "1'bx"])
+def test_constant(constant):
+    found = faults_of(changed(".B(enable)", f".B({constant})"))
+    assert found == [f"next_nand_0.B is tied to {constant}"]
+
+
+def test_two_drivers_and_an_undriven_net():
+    found = faults_of(changed(".A(count[1]), .Y(n1)", ".A(count[1]), .Y(n0)"))
+    assert found == ["n0 has 2 drivers: next_inv_0.Y, next_inv_1.Y", "n1 is read but has no driver"]
+
+
+def test_gated_output_to_register_without_clamp():
+    found = faults_of(changed(".D(d2)", ".D(n2)"))
+    assert found == ["count_reg_2.D takes gated net n2 without a clamp"]
+
+
+def test_gated_output_to_block_output_without_clamp():
+    text = changed(".B(enable), .Y(tc_gated)", ".B(enable), .Y(tc)")
+    text = text.replace(".A(tc_gated), .SLEEP(SLEEP), .X(tc)", ".A(tc), .SLEEP(SLEEP), .X(tc_gated)")
+    found = faults_of(text)
+    assert found == ["output tc is gated net without a clamp"]
+
+
+def test_gated_output_to_clock_buffer():
+    found = faults_of(changed(".A(clk), .X(clk_buf)", ".A(n4), .X(clk_buf)"))
+    assert found == ["clock_buffer.A takes gated net n4 without a clamp"]
+
+
+def test_clamp_off_the_sleep_port():
+    found = faults_of(changed(".A(n7), .SLEEP(SLEEP)", ".A(n7), .SLEEP(SLEEP_B)"))
+    assert found == ["clamp_next_7.SLEEP is on SLEEP_B, not the SLEEP port"]
+
+
+def test_clamp_sleep_from_gated_logic():
+    found = faults_of(changed(".A(n7), .SLEEP(SLEEP)", ".A(n7), .SLEEP(n6)"))
+    assert found == ["clamp_next_7.SLEEP takes gated net n6 without a clamp",
+                     "clamp_next_7.SLEEP is on n6, not the SLEEP port"]
+
+
+# Next-state logic cut out for the equivalence check
+
+def test_cut_names_the_clamp_inputs():
+    text = netlist.counter_next_verilog(netlist.parse(counter_text()), GUSSET_LOGIC)
+    print(text)
+    assert "    assign next_count[3] = n_n3;" in text
+    assert "    assign tc = n_tc_gated;" in text
+    assert "gusset__clamp0_1" not in text and "dfrtp" not in text
+
+
+def test_cut_follows_the_register_of_each_bit():
+    text = changed(".D(d4), .Q(count[4])", ".D(d5), .Q(count[4])")
+    text = text.replace(".D(d5), .Q(count[5])", ".D(d4), .Q(count[5])")
+    cut = netlist.counter_next_verilog(netlist.parse(text), GUSSET_LOGIC)
+    print("count_reg_4 and count_reg_5 swap their clamps")
+    assert "assign next_count[4] = n_n5;" in cut and "assign next_count[5] = n_n4;" in cut
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".D(d2)", ".D(n2)", r"n2 is driven by 0 gusset__clamp0_1 outputs"),
+    (".X(tc)", ".X(tc_gated)", r"tc is driven by 0 gusset__clamp0_1 outputs"),
+    (".Q(count[6])", ".Q(d6)", r"count\[6\] is driven by 0 sky130_fd_sc_hd__dfrtp_1 outputs"),
+    (".B(enable)", ".B(SLEEP)", "reads SLEEP, which is neither"),
+])
+def test_cut_refuses_an_untraceable_netlist(old, new, message):
+    with pytest.raises(NetlistError, match=message) as error:
+        netlist.counter_next_verilog(netlist.parse(changed(old, new)), GUSSET_LOGIC)
+    print(f"refused: {error.value}")
+
+
+def test_cut_keeps_a_port_on_a_clamp_input():
+    cut = netlist.counter_next_verilog(netlist.parse(changed(".A(n3), .SLEEP", ".A(enable), .SLEEP")), GUSSET_LOGIC)
+    print("next_count[3] straight from enable is cut as it stands")
+    assert "assign next_count[3] = enable;" in cut
