@@ -162,6 +162,23 @@ def test_both_maps_have_the_same_logic(synthesised):
     assert counts["gusset"] == counts["kit"]
 
 
+def test_guide_cell_table(synthesised):
+    text = (ROOT / "doc/counter.rst").read_text()
+    rows = re.findall(r"^   \* - (\S+)\n     - (\d+)\n     - (\d+)$", text, re.MULTILINE)
+    if not rows:
+        pytest.fail("doc/counter.rst has no cell count table")
+    table = {cell: [int(gusset), int(kit)] for cell, gusset, kit in rows}
+    counted = {}
+    for column, name in enumerate(MAPS):
+        for instance in netlist.read(synthesised[name]).instances:
+            cell = instance.type
+            if cell in MAPS[name]:
+                cell = cell.split("__")[1]
+            counted.setdefault(cell, [0, 0])[column] += 1
+    print(f"doc/counter.rst {table}, netlists {counted}")
+    assert table == counted
+
+
 @pytest.mark.parametrize("name", MAPS)
 def test_netlist_checks(synthesised, name):
     mapped = netlist.read(synthesised[name])

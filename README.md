@@ -162,6 +162,10 @@ Sign-off simulates the tables again in its arcs check, and it passes at every co
 
 `doc/datasheets/CELL.rst` gives each cell's function, pins, area, and its delay, slew, energy and leakage at every corner beside the kit's nearest cell, with a plot of delay against load at tt (`CELL.svg`). `python -m gusset datasheets` writes them from `lib/`, the kit's Liberty and `build/signoff/gusset/report.json`, and each figure names the file or run it comes from. The footer's page gives the gated_x8 bench's figures from the same report. The kit has no power switch and its Liberty has no tap cell, so those pages have no kit column.
 
+## Counter block
+
+The counter is an 8-bit counter whose next-state logic runs on inv_1 and nand2_1 in a footer-gated region, behind a clamp0_1 on each of its nine outputs, with the kit's sky130_fd_sc_hd__dfrtp_1 as its register. `make synth` writes its netlist to `build/block/counter/counter.v`, and a copy with the logic on the kit's inv_1 and nand2_1 to `counter_kit.v`. `doc/counter.rst` gives its ports, its sleep sequence, the synthesis steps, the cell counts and the tests. The two deliberate test bugs `tests/faults/counter_next_rewired.patch` and `counter_tc_tied_low.patch` are planted by `tests/test_counter.py`, not by sign-off.
+
 ## How the generator is built
 
 | Part | Purpose |
@@ -187,6 +191,8 @@ Sign-off simulates the tables again in its arcs check, and it passes at every co
 | `signoff/kitref.toml` | The characteriser held to the kit's own tables |
 | `lib/` | The Liberty of each corner, which sign-off holds equal to a fresh characterisation |
 | `tests/faults/` | Deliberate test bugs, each a patch that sign-off plants in a copy of the project and must catch |
+| `rtl/counter.v`, `block/counter/synth.tcl`, `block/counter/nand_map.v` | The counter's RTL, its Yosys script and the gate map onto inv_1 and nand2_1 |
+| `gusset/netlist.py` | A reader of flat gate-level netlists and the counter's netlist checks |
 
 `python -m gusset build` writes the layout, LEF and Verilog of every cell, the switch site's LEF, and each slice's layout, LEF and schematic. Each simulation that sign-off runs sets gmin and abstol to 1e-15, because ngspice's default gmin adds more current to a reverse-biased junction than the sleep currents that the library is judged on.
 
