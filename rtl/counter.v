@@ -64,7 +64,7 @@ module counter (
 endmodule
 
 // Next count and terminal count
-// tc is high when enable is high and the count is 0xFF, so it marks the cycle before the count rolls over and
+// tc is high when enable is high and the count is 0xFF, the cycle whose clock edge rolls the count over, so it
 // can enable a following counter.
 module counter_next (
     input  wire [7:0] count,
