@@ -166,6 +166,271 @@ name.
    * - count_reg_N, clock_buffer
      - Always on
 
+Floorplan
+---------
+
+``make counter`` runs synthesis, then the OpenROAD scripts
+``block/counter/floorplan.tcl``, ``place.tcl`` and ``route.tcl``, then
+``block/counter/stream.py``. The block takes about 10 s on this machine. Each
+step writes the tool's whole output to a log in ``build/block/counter/`` and
+prints its own lines.
+
+.. figure:: counter.png
+   :width: 100%
+
+   The routed counter, drawn by ``make counter-picture`` from
+   ``build/block/counter.gds``. The footer-gated region is the four middle
+   rows, with the two footers in its inner row pair. The always-on rows hold
+   the flip-flops, the clamps and the clock buffer, one row below the region
+   and two above. The supply straps run down the margins at both sides.
+
+The floorplan reads the kit's technology LEF
+(``sky130_fd_sc_hd__nom.tlef``), the kit's cell LEF, ``lef/gusset_switch.lef``
+and gusset's cell LEF. It makes seven unithd rows. Row 0 is unflipped, so the
+rails at even row edges are ground rails and those at odd edges are VPWR
+rails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 18 54
+
+   * - Row
+     - Region
+     - Ground rail
+     - Cells placed there
+   * - 6
+     - Always on
+     - VSS
+     - Flip-flops and clamps
+   * - 5
+     - Always on
+     - VSS
+     - Flip-flops, clamps and the clock buffer
+   * - 4
+     - Footer-gated
+     - VGND_GATED
+     - Low-Vt logic and gusset fill
+   * - 3
+     - Footer-gated
+     - VGND_GATED
+     - Low-Vt logic, gusset fill and the upper half of each footer
+   * - 2
+     - Footer-gated
+     - VGND_GATED
+     - Low-Vt logic, gusset fill and the lower half of each footer
+   * - 1
+     - Footer-gated
+     - VGND_GATED
+     - Low-Vt logic and gusset fill
+   * - 0
+     - Always on
+     - VSS
+     - Flip-flops and clamps
+
+The footer-gated region is the ODB region GATED, rows 1 to 4. Both of its
+edges are VPWR rails, which are true supply on both sides. A footer needs the
+virtual ground on its two outer rails, so the footers stand in the inner row
+pair, rows 2 and 3, on short rows of the gusset_switch site. Their VGND rails
+are the region's two ground rails, and so they feed all four rows. A region of
+two rows has VPWR, VGND and VPWR rails and no place for a footer. The script
+stops unless the region holds four rows.
+
+The kit's cells, fill included, draw hvtp to their VPWR edge and so never
+stand in the region. Every always-on row holds the kit's cells, clamp0_1 and
+the kit's fill from end to end, and so carries hvtp along the region's edge.
+
+Columns
+~~~~~~~
+
+Tap columns stand no more than 14 um apart, the kit's tap distance, from the
+first site of each row to its last. Each column holds a gusset__tap_vgnd in
+every gated row and a sky130_fd_sc_hd__tapvpwrvgnd_1 in every always-on row.
+The footers stand on interior columns, each two sites to the left of its
+column, so that the taps above and below it meet its met2 VSS join. The footer
+itself holds an n-tap at each side and a p-tap, and so taps the rows that it
+spans.
+
+Straps and pins
+~~~~~~~~~~~~~~~
+
+The rails and straps are special wires that the floorplan draws itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Wire
+     - Net
+     - Where
+   * - Every odd row edge
+     - VDD
+     - met1, 0.48 um, from the left strap to the core's right edge
+   * - Rows 1 to 4, inner ground rails
+     - VGND_GATED
+     - met1, 0.48 um, across the core. It joins only the footers' VGND pins
+       and the gated cells' rails.
+   * - Always-on ground rails
+     - VSS
+     - met1, 0.48 um, from the core's left edge to the right strap
+   * - Tap columns
+     - VSS
+     - met2 over the taps' VNB pins, the whole core height, with an M1M2_PR
+       via on each VSS rail and on no other rail. In a footer column the
+       strap stops at the footer, whose met2 VSS bars carry it between the
+       taps above and below.
+   * - Left margin strap
+     - VDD
+     - met2, 0.46 um, from the die's lower edge, with a via on each VDD rail
+   * - Right margin strap
+     - VSS
+     - met2, 0.46 um, from the die's lower edge, with a via on each VSS rail
+
+No rail in the region carries VSS. True ground reaches each footer and each
+tap_vgnd only through its column's met2 strap. The VDD and VSS pins are the
+lower ends of the margin straps on met2, and the signal pins are placed on
+met2 and met3 along the die's edges.
+
+Parameters
+~~~~~~~~~~
+
+``block/counter/config.tcl`` holds the floorplan's parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Parameter
+     - Value
+     - Meaning
+   * - rows_below, gated_rows, rows_above
+     - 1, 4, 2
+     - Always-on rows under the region, rows in it, and always-on rows over
+       it. rows_below is odd, so that the region starts on a VPWR rail.
+   * - footers
+     - 2
+     - Footer columns. The environment variable FOOTERS overrides it.
+   * - rated_cells
+     - 192
+     - The footer_x8_rated_cells figure of ``signoff run
+       signoff/gusset.toml``, whose least value comes at ff_100C_1v95
+   * - tap_pitch
+     - 14.0
+     - Largest distance between tap columns, in um
+   * - gated_utilisation
+     - 0.55
+     - Share of the gated rows that the logic may fill. The script widens
+       the rows until both the logic and the always-on cells fit.
+   * - margin_x, margin_y
+     - 2.76, 2.72
+     - Space between the die's edge and the rows, in um
+
+The floorplan stops unless footers is at least the floor of
+``block/counter/floor.tcl``, the gated cells divided by rated_cells and
+rounded up. Every gated cell counts, because the footers' VGND rails feed all
+four rows of the region. The floor is 1 for the counter's 49 gated cells. The
+block has 2 footers until the counter's own bounce bench sets the count,
+because logic that flip-flops drive switches together on the clock edge and
+draws a higher peak than the chains that rate the footer.
+
+Place, route and stream
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The floorplan places the footers, every tap and every always-on cell by hand
+as FIRM, with each clamp beside the flip-flop that it drives. The clock is one
+kit buffer with no clock tree. ``place.tcl`` places the gated logic, the
+group of the region GATED, with global placement and detailed placement.
+Timing-driven placement is left off because it fails with regions.
+``route.tcl`` routes the signals on met1 to met4 and stops if any violation is
+left. It then fills the gated rows with gusset__fill_8, fill_4, fill_2 and
+fill_1 and the always-on rows with the kit's fill. filler_placement fills
+every row, so the script fills all rows with gusset fill and removes what
+lies outside the region, then fills all rows with the kit's fill and removes
+what lies inside. It joins the gusset fill to the region before the last
+``global_connect -force``, so that its VGND pin takes the virtual ground.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - File
+     - Contents
+   * - build/block/counter.odb, counter.def
+     - The routed database and its DEF, with the REGIONS section
+   * - build/block/counter.gds
+     - The layout, streamed by KLayout with the merge step of
+       ``$FLOW_HOME/util/def2stream.py`` from the kit's GDS and gusset's
+       ``build/gds``, with regions left out
+   * - build/block/counter/counter_power.v
+     - The routed netlist with power pins
+   * - build/block/counter/figures.txt
+     - The block's figures below
+
+Area and footers
+----------------
+
+The table gives the figures that ``make counter`` wrote to
+``build/block/counter/figures.txt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Die
+     - 60.26 by 24.48 um, 1475.2 um2
+   * - Core, seven rows
+     - 1042.2 um2
+   * - Gated logic, inv_1 and nand2_1
+     - 49 cells, 275.3 um2
+   * - Footers
+     - 2 footer_x8, 70.1 um2
+   * - Footer area over gated logic area
+     - 25.5%
+   * - Gated cells per footer
+     - 24.5
+   * - tap_vgnd
+     - 16 cells, 20.0 um2
+   * - Always-on cells, without taps and fill
+     - 18 cells, 309.0 um2
+
+The footers cost a quarter of the gated logic's area, against 3.6% in the
+rated slice, where one footer serves 192 inv_1. A block this small pays for
+its switches, and the count may rise when the bounce bench sets it.
+
+Sign-off
+--------
+
+``[routed]`` in ``signoff/gusset.toml`` names ``build/block/counter.odb`` and
+``build/block/counter.gds``. The routed check of ``signoff run
+signoff/gusset.toml`` finds every row cell of the library used as now drawn,
+matches 454 devices in LVS, and finds no violation in Magic or the kit's
+KLayout deck. LVS tells VGND_GATED from VSS. The fault
+``virtual_ground_on_true_ground`` puts a via from each tap column's strap onto
+the virtual-ground rails that it crosses, and the routed check must fail it in
+LVS.
+
+The power-aware gate-level test, the checks of the routed DEF for the cells
+per footer and for a metal path from every tap to VSS, and the bounce bench
+are not built yet. They stand under ``block:counter`` in ``signoff/pending``.
+
+Building the next block
+-----------------------
+
+Keep these rules when you lay out another footer-gated block.
+
+* Give the region four rows, or more rows in pairs, and start and end it on
+  VPWR rails. Stand the footers in row pairs whose lower row is unflipped.
+* Count every row that a footer's VGND rails feed when you size the footers.
+* Put no kit cell, kit fill included, in a gated row, and fill every gap
+  there with gusset fill.
+* Fill every always-on row that borders the region from end to end with
+  cells that carry hvtp.
+* Run a met2 strap to VSS down every tap column and every footer column, and
+  put vias only on rails of the strap's own net.
+* Keep always-on cells clear of the strap columns. OpenROAD flags a kit cell
+  with met1 pins under a met2 strap.
+
 Tests
 -----
 
@@ -200,6 +465,33 @@ and checks of ``gusset/netlist.py`` on small netlists, each with one fault.
    * - Ports
      - The ports in the RTL's order, SLEEP_B with no load, and OpenROAD
        reading all 67 instances and SLEEP_B as a block terminal.
+
+``tests/test_floorplan.py`` checks the floorplan and the routed block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - What it does
+   * - Footer floor
+     - ``footer_floor`` at and one cell past each multiple of the rated
+       block, and refusing a count that is not a whole number. The
+       floorplan stops with 0 footers and runs with 1.
+   * - Rated block
+     - rated_cells in ``config.tcl`` equals footer_x8_rated_cells in the
+       report of the same CI's ``signoff run signoff/gusset.toml``.
+   * - Placement
+     - ``gusset.block.misplaced`` reads the routed DEF and finds no kit cell
+       or clamp in the region and no low-Vt cell, gusset fill, tap_vgnd or
+       footer outside it. Cases in ``tests/cases/counter/`` plant one cell
+       of each kind on the wrong side, and a missing, unplaced or
+       miscounted DEF must fail.
+   * - Footers and taps
+     - The region is four rows high, every footer stands unflipped on its
+       second row, there are as many footers as config.tcl says, and every
+       row holds a tap, or a footer, in every column, with no two columns
+       more than 14 um apart.
 
 Two deliberate test bugs in ``tests/faults/`` must fail.
 

@@ -119,3 +119,24 @@ def misplaced(design, region="GATED"):
             side = "inside" if inside else "outside"
             found.append(f"{component.name}: {component.master} stands {side} region {region} at y {component.y}")
     return found
+
+
+def read_figures(path):
+    """The name and value lines that route.tcl writes, as numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path} is not there; make counter writes it")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        parts = line.split()
+        try:
+            if len(parts) != 2:
+                raise ValueError
+            figures[parts[0]] = float(parts[1])
+        except ValueError:
+            raise BlockError(f"{path}:{number}: unreadable figure '{line}'") from None
+    if not figures:
+        raise BlockError(f"{path} holds no figure")
+    return figures

@@ -16,6 +16,8 @@ SCRIPTS = ROOT / "block" / "counter"
 ROUTED = ROOT / "build" / "block" / "counter.def"
 NETLIST = ROOT / "build" / "block" / "counter" / "counter.v"
 REPORT = ROOT / "build" / "signoff" / "gusset" / "report.json"
+FIGURES = ROOT / "build" / "block" / "counter" / "figures.txt"
+GUIDE = ROOT / "doc" / "counter.rst"
 ROW_HEIGHT = 2720
 FOOTER_WIDTH = 6440
 
@@ -159,3 +161,36 @@ def test_routed_tap_columns_keep_the_tap_distance():
             covered = any(footer.x <= column < footer.x + FOOTER_WIDTH and footer.y <= y < footer.y + 2 * ROW_HEIGHT
                           for footer in footers)
             assert column in taps.get(y, set()) or covered, f"no tap at {column} in the row at {y}"
+
+
+# Figures
+
+def test_figures_reader(tmp_path):
+    path = tmp_path / "figures.txt"
+    path.write_text("# generated\ndie_area_um2 1475.2\nfooters 2\n")
+    assert block.read_figures(path) == {"die_area_um2": 1475.2, "footers": 2.0}
+    for text, message in [("footers two\n", "unreadable figure"), ("footers 2 3\n", "unreadable figure"),
+                          ("# generated\n", "holds no figure")]:
+        path.write_text(text)
+        with pytest.raises(block.BlockError, match=message):
+            block.read_figures(path)
+    with pytest.raises(block.BlockError, match="is not there"):
+        block.read_figures(tmp_path / "missing.txt")
+
+
+def test_guide_gives_the_block_figures():
+    figures = block.read_figures(FIGURES)
+    guide = " ".join(GUIDE.read_text().split())
+    expected = [
+        f"{figures['die_width_um']:.2f} by {figures['die_height_um']:.2f} um, {figures['die_area_um2']:.1f} um2",
+        f"Core, seven rows - {figures['core_area_um2']:.1f} um2",
+        f"{figures['gated_cells']:.0f} cells, {figures['gated_area_um2']:.1f} um2",
+        f"{figures['footers']:.0f} footer_x8, {figures['footer_area_um2']:.1f} um2",
+        f"Footer area over gated logic area - {figures['footer_share_pct']:.1f}%",
+        f"Gated cells per footer - {figures['cells_per_footer']:.1f}",
+        f"tap_vgnd - {figures['tap_vgnd_cells']:.0f} cells, {figures['tap_vgnd_area_um2']:.1f} um2",
+        f"{figures['always_on_cells']:.0f} cells, {figures['always_on_area_um2']:.1f} um2",
+    ]
+    for text in expected:
+        print(f"guide gives '{text}'")
+        assert text in guide

@@ -149,7 +149,7 @@ while {1} {
 set core_w [expr {$width * $site_w}]
 set rows [expr {$rows_below + $gated_rows + $rows_above}]
 set core_h [expr {$rows * $row_h}]
-puts "floorplan: core $core_w by $core_h um, [llength $columns] tap columns, gated rows [format %.0f [expr {100.0 * $gated_sites / $free}]]% full"
+puts [format "floorplan: core %.2f by %.2f um, %d tap columns, gated rows %.0f%% full" $core_w $core_h [llength $columns] [expr {100.0 * $gated_sites / $free}]]
 
 # Make the die, the unithd rows and the routing tracks
 set die_w [expr {$core_w + 2 * $margin_x}]

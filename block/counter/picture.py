@@ -10,7 +10,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", required=True)
     parser.add_argument("--out", required=True)
-    parser.add_argument("--width", type=int, default=1400)
+    parser.add_argument("--width", type=int, default=1000)
     args = parser.parse_args()
 
     # Load the layout with the kit's layer colours

@@ -6,11 +6,11 @@ The cells sit on the kit's unithd site and share rails with sky130_fd_sc_hd, so 
 
 ## Set-up
 
-You need the SKY130 PDK under `$PDK_ROOT`, Python 3.11, KLayout, Magic, Netgen and ngspice, and the sign-off command `signoff`. Two commands do the rest on a fresh machine.
+You need the SKY130 PDK under `$PDK_ROOT`, Python 3.11, KLayout, Magic, Netgen, ngspice, Yosys, Icarus Verilog, OpenROAD and tclsh, a Python with the klayout module in `$PYTHON_EXE`, OpenROAD-flow-scripts in `$FLOW_HOME` for its KLayout technology and stream step, and the sign-off command `signoff`. Two commands do the rest on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | Creates `.venv`, installs the package, builds every cell and the footer's slice into `build/gds`, `build/lef`, `build/verilog` and `build/cells`, builds the FET test structures into `build/fet`, characterises every cell into `build/lib`, and characterises the kit's reference cells into `build/kitref` |
+| `make` | Creates `.venv`, installs the package, builds every cell and the footer's slice into `build/gds`, `build/lef`, `build/verilog` and `build/cells`, builds the FET test structures into `build/fet`, characterises every cell into `build/lib`, characterises the kit's reference cells into `build/kitref`, and places and routes the counter block into `build/block` |
 | `make test` | Runs `signoff run` on every configuration in `signoff/`, then the unit tests, some of which read the figures of that run, and prints the open items |
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every figure, cell, fault, study and view of the specification that is not met or built yet.
@@ -169,7 +169,7 @@ Sign-off simulates the tables again in its arcs check, and it passes at every co
 
 ## Counter block
 
-The counter is an 8-bit counter whose next-state logic runs on inv_1 and nand2_1 in a footer-gated region, behind a clamp0_1 on each of its nine outputs, with the kit's sky130_fd_sc_hd__dfrtp_1 as its register. `make synth` writes its netlist to `build/block/counter/counter.v`, and a copy with the logic on the kit's inv_1 and nand2_1 to `counter_kit.v`. `doc/counter.rst` gives its ports, its sleep sequence, the synthesis steps, the cell counts and the tests. The two deliberate test bugs `tests/faults/counter_next_rewired.patch` and `counter_tc_tied_low.patch` are planted by `tests/test_counter.py`, not by sign-off.
+The counter is an 8-bit counter whose next-state logic runs on inv_1 and nand2_1 in a footer-gated region, behind a clamp0_1 on each of its nine outputs, with the kit's sky130_fd_sc_hd__dfrtp_1 as its register. `make counter` synthesises it, places and routes it with OpenROAD in a region of four gated rows between always-on rows, fills the gated rows with gusset's fill and the always-on rows with the kit's, and streams `build/block/counter.gds` with KLayout. Sign-off's routed check holds that block to the kit's DRC and to LVS, and finds every row cell of the library in it. `doc/counter.rst` gives its ports, its sleep sequence, the synthesis steps, the floorplan with a picture of the routed layout, its area and footers, and the tests. The two deliberate test bugs `tests/faults/counter_next_rewired.patch` and `counter_tc_tied_low.patch` are planted by `tests/test_counter.py`, and `virtual_ground_on_true_ground.patch` by sign-off.
 
 ## How the generator is built
 
@@ -199,6 +199,9 @@ The counter is an 8-bit counter whose next-state logic runs on inv_1 and nand2_1
 | `tests/faults/` | Deliberate test bugs, each a patch that sign-off plants in a copy of the project and must catch |
 | `rtl/counter.v`, `block/counter/synth.tcl`, `block/counter/nand_map.v` | The counter's RTL, its Yosys script and the gate map onto inv_1 and nand2_1 |
 | `gusset/netlist.py` | A reader of flat gate-level netlists and the counter's netlist checks |
+| `block/counter/*.tcl` | The counter's floorplan, placement and routing in OpenROAD, and its parameters |
+| `block/counter/stream.py`, `block/counter/picture.py` | The counter's GDS stream and the picture in its guide, in KLayout |
+| `gusset/block.py` | A reader of the routed DEF and of the block's figures, and the check that every cell stands on its side of the gated region |
 
 `python -m gusset build` writes the layout, LEF and Verilog of every cell, the switch site's LEF, and each slice's layout, LEF and schematic. Each simulation that sign-off runs sets gmin and abstol to 1e-15, because ngspice's default gmin adds more current to a reverse-biased junction than the sleep currents that the library is judged on.
 
