@@ -245,8 +245,9 @@ Columns
 Tap columns stand no more than 14 um apart, the kit's tap distance, from the
 first site of each row to its last. Each column holds a gusset__tap_vgnd in
 every gated row and a sky130_fd_sc_hd__tapvpwrvgnd_1 in every always-on row.
-The footers stand on interior columns, each two sites to the left of its
-column, so that the taps above and below it meet its met2 VSS join. The footer
+The footers stand on interior columns, with each footer's left edge two
+sites to the left of its column, so that the taps above and below it meet its
+met2 VSS join. The footer
 itself holds an n-tap at each side and a p-tap, and so taps the rows that it
 spans.
 
@@ -336,7 +337,8 @@ Place, route and stream
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The floorplan places the footers, every tap and every always-on cell by hand
-as FIRM, with each clamp beside the flip-flop that it drives. The clock is one
+as FIRM. It packs the always-on cells into the rows nearest the region first,
+each clamp just ahead of the flip-flop that it drives. The clock is one
 kit buffer with no clock tree. ``place.tcl`` places the gated logic, the
 group of the region GATED, with global placement and detailed placement.
 Timing-driven placement is left off because it fails with regions.
