@@ -42,7 +42,8 @@ if {$footers < 1} {
     error "floorplan: a footer-gated region needs a footer"
 }
 
-# Sort the netlist's always-on cells: the clock buffer first, then each flip-flop after the clamp that drives it
+# Sort the netlist's always-on cells: the clock buffer first, then each flip-flop after the clamp that drives it.
+# The clock is the one kit buffer that the netlist holds, placed here with the flip-flops, and no clock tree is built.
 set always_on {}
 set flops {}
 foreach inst [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} [$block getInsts]] {
