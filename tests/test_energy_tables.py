@@ -91,6 +91,20 @@ def test_entry_off_all_neighbours_but_one_passes(position, offset):
     assert faults(grid({(row, column): BASE + offset, near: BASE + close})) == []
 
 
+@pytest.mark.parametrize("position, far", [("left edge", "last column"), ("top edge", "bottom row")])
+def test_edge_entry_is_not_judged_against_the_far_end(position, far):
+    print(f"an entry 5.1 fJ above its neighbours, {position}, with the {far} 30 fJ above the rest")
+    row, column = POSITIONS[position]
+    if far == "last column":
+        values = grid({(other, SIZE - 1): BASE + 0.030 for other in range(SIZE)})
+    else:
+        values = grid({(SIZE - 1, other): BASE + 0.030 for other in range(SIZE)})
+    values[row][column] = BASE + 0.0051
+    found = faults(values)
+    assert len(found) == 1
+    assert f"at {0.01 * (row + 1):g} ns and {0.001 * (column + 1):g} pF" in found[0]
+
+
 def test_entry_off_one_neighbour_only_passes():
     print("one step of 5.1 fJ between two halves of the table")
     values = [[BASE] * 2 + [BASE + 0.0051] * 2 for _ in range(SIZE)]
@@ -145,7 +159,8 @@ GARBLED = {
                                   "not 4 by 4"),
     "a non-number": (library_text(grid({(2, 2): "x"})), "not a list of numbers"),
     "no fall_power": (library_text(grid(), fall_kind="other"), "0 groups fall_power"),
-    "a single row": (library_text([[BASE] * SIZE]), "too few entries"),
+    "a single row": (library_text([[BASE] * SIZE]), "1 by 4 has too few entries"),
+    "a single column": (library_text([[BASE]] * SIZE), "4 by 1 has too few entries"),
 }
 
 

@@ -148,6 +148,11 @@ def test_two_drivers_and_an_undriven_net():
     assert found == ["n0 has 2 drivers: next_inv_0.Y, next_inv_1.Y", "n1 is read but has no driver"]
 
 
+def test_output_port_without_a_driver():
+    found = faults_of(changed(".SLEEP(SLEEP), .X(tc)", ".SLEEP(SLEEP), .X(spare)"))
+    assert found == ["tc is read but has no driver"]
+
+
 def test_gated_output_to_register_without_clamp():
     found = faults_of(changed(".D(d2)", ".D(n2)"))
     assert found == ["count_reg_2.D takes gated net n2 without a clamp"]
@@ -176,6 +181,17 @@ def test_clamp_sleep_from_gated_logic():
                      "clamp_next_7.SLEEP is on n6, not the SLEEP port"]
 
 
+def test_sleep_as_an_output():
+    found = faults_of(changed("  input SLEEP;", "  output SLEEP;"))
+    assert found == ["SLEEP is read but has no driver", "the netlist has no SLEEP input port"]
+
+
+def test_sleep_port_missing():
+    text = changed("enable, SLEEP, SLEEP_B", "enable, SLEEP_B").replace("  input SLEEP;", "  wire SLEEP;")
+    found = faults_of(text)
+    assert found == ["SLEEP is read but has no driver", "the netlist has no SLEEP input port"]
+
+
 # Next-state logic cut out for the equivalence check
 
 def test_cut_names_the_clamp_inputs():
@@ -199,6 +215,9 @@ def test_cut_follows_the_register_of_each_bit():
     (".X(tc)", ".X(tc_gated)", r"tc is driven by 0 gusset__clamp0_1 outputs"),
     (".Q(count[6])", ".Q(d6)", r"count\[6\] is driven by 0 sky130_fd_sc_hd__dfrtp_1 outputs"),
     (".B(enable)", ".B(SLEEP)", "reads SLEEP, which is neither"),
+    ("endmodule", "  gusset__clamp0_1 clamp_tc_2 (.A(tc_gated), .SLEEP(SLEEP), .X(tc));\nendmodule",
+     "tc is driven by 2 gusset__clamp0_1 outputs"),
+    (".A(n3), .SLEEP", ".A(clk_buf), .SLEEP", r"next_count\[3\] comes from clk_buf, which the gated logic does not"),
 ])
 def test_cut_refuses_an_untraceable_netlist(old, new, message):
     with pytest.raises(NetlistError, match=message) as error:
