@@ -94,11 +94,19 @@ def read_def(path):
 
 
 def region_span(design, region):
-    """The lowest and highest y of a region made of boxes that stack into one band."""
+    """The lowest and highest y of a region made of boxes that stack into one band. A gap between them fails."""
     if region not in design.regions:
         raise BlockError(f"{design.name}: no region {region}")
     boxes = design.regions[region]
-    return min(box[1] for box in boxes), max(box[3] for box in boxes)
+    bottom, top = min(box[1] for box in boxes), max(box[3] for box in boxes)
+
+    # Find a gap in the band
+    reached = bottom
+    for box in sorted(boxes, key=lambda box: box[1]):
+        if box[1] > reached:
+            raise BlockError(f"{design.name}: region {region} has a gap from y {reached} to {box[1]}")
+        reached = max(reached, box[3])
+    return bottom, top
 
 
 def misplaced(design, region="GATED"):

@@ -60,18 +60,24 @@ def test_footer_floor_refuses_garbled_counts(gated, rated):
         tcl(f"puts [footer_floor {{{gated}}} {{{rated}}}]")
 
 
-@pytest.mark.parametrize("footers, passes", [(0, False), (1, True)])
-def test_floorplan_holds_the_floor(tmp_path, footers, passes):
+# The floorplan stops when 49 gated cells exceed the footers' rating: 48 a footer must stop one footer, 49 not.
+@pytest.mark.parametrize("footers, rated, passes", [(0, None, False), (1, None, True), (1, 48, False), (1, 49, True)])
+def test_floorplan_holds_the_floor(tmp_path, footers, rated, passes):
     if not NETLIST.is_file():
         pytest.fail(f"{NETLIST} is missing; make synth writes it")
-    print(f"floorplan with {footers} footers")
+    print(f"floorplan with {footers} footers rated at {rated or 'the configured'} cells")
     environment = dict(os.environ, BLOCK_BUILD=str(tmp_path), FOOTERS=str(footers), NETLIST=str(NETLIST))
+    environment.pop("RATED_CELLS", None)
+    if rated is not None:
+        environment["RATED_CELLS"] = str(rated)
     result = subprocess.run(["openroad", "-exit", "-no_init", str(SCRIPTS / "floorplan.tcl")], env=environment,
                             capture_output=True, text=True, timeout=300, cwd=tmp_path)
     output = result.stdout + result.stderr
     assert (result.returncode == 0) == passes, output[-2000:]
     assert ("more than" in output) != passes
     assert (tmp_path / "floorplan.odb").is_file() == passes
+    if rated is not None:
+        assert f"rated block {rated}," in output
 
 
 def test_rated_block_is_the_signed_off_one():
@@ -119,6 +125,26 @@ def test_garbled_row_fails(tmp_path):
 def test_missing_region_name_fails():
     with pytest.raises(block.BlockError, match="no region OTHER"):
         block.misplaced(block.read_def(CASES / "clean.def"), region="OTHER")
+
+
+def test_read_def_refuses_a_block_without_rows():
+    with pytest.raises(block.BlockError, match="no ROW statement"):
+        block.read_def(CASES / "no_row.def")
+
+
+@pytest.mark.parametrize("case", ["stacked_region", "stacked_region_reversed"])
+def test_region_of_stacked_boxes_spans_both(case):
+    design = block.read_def(CASES / f"{case}.def")
+    print(f"case {case}: region GATED of boxes {design.regions['GATED']}")
+    assert len(design.regions["GATED"]) == 2
+    assert block.region_span(design, "GATED") == (5440, 16320)
+    assert block.misplaced(design) == []
+
+
+def test_region_with_a_gap_fails():
+    design = block.read_def(CASES / "region_gap.def")
+    with pytest.raises(block.BlockError, match="gap from y 8160 to 10880"):
+        block.region_span(design, "GATED")
 
 
 # Routed block
@@ -194,3 +220,4 @@ def test_guide_gives_the_block_figures():
     for text in expected:
         print(f"guide gives '{text}'")
         assert text in guide
+

@@ -9,8 +9,9 @@ set rows_above 2
 # Footer columns, never fewer than the floor that footer_floor works out. FOOTERS overrides the count.
 set footers [expr {[info exists ::env(FOOTERS)] ? $::env(FOOTERS) : 2}]
 
-# Largest inv_1 block that one footer_x8 holds at 50 mV, at the binding corner ff_100C_1v95
-set rated_cells 192
+# Largest inv_1 block that one footer_x8 holds at 50 mV, at the binding corner ff_100C_1v95. RATED_CELLS
+# overrides it.
+set rated_cells [expr {[info exists ::env(RATED_CELLS)] ? $::env(RATED_CELLS) : 192}]
 
 # Largest distance between tap columns, the kit's tap distance
 set tap_pitch 14.0
