@@ -75,6 +75,7 @@ $(COUNTER)/counter.v $(COUNTER)/counter_kit.v &: $(COUNTER_SOURCES)
 # Floorplan, place and route the counter, fill its rows and stream its GDS. Each step prints its own lines and
 # leaves the tool's whole output in a log beside its database.
 counter: build/block/counter.gds
+	$(BIN)/python -m gusset floorcheck build/block/counter.def
 
 $(COUNTER)/floorplan.odb: block/counter/floorplan.tcl $(COUNTER)/counter.v $(COUNTER_SCRIPTS) $(COUNTER_LEF)
 	$(OPENROAD) $< > $(COUNTER)/floorplan.log 2>&1 || { tail -20 $(COUNTER)/floorplan.log; exit 1; }

@@ -96,6 +96,25 @@ def characterise(arguments):
                                  arguments.out, jobs, arguments.corners, arguments.netlist)
 
 
+def floor_check(arguments):
+    """Check a routed DEF's cells per footer and tap paths, and fail with the reasons."""
+    from . import floorcheck
+    from .block import BlockError
+
+    try:
+        rated = floorcheck.configured_rated_cells() if arguments.rated_cells is None else arguments.rated_cells
+        lines, failures = floorcheck.check(arguments.def_file, rated)
+    except BlockError as error:
+        raise SystemExit(f"floorcheck: FAIL: {error}") from None
+    print(f"floorcheck: {arguments.def_file}")
+    for line in lines:
+        print(f"floorcheck: {line}")
+    if failures:
+        raise SystemExit("\n".join(f"floorcheck: FAIL: {reason}" for reason in failures))
+    print("floorcheck: passed")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gusset", description="Generate the gusset cell library.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -117,7 +136,15 @@ def main(argv=None):
     command.add_argument("--out", default="build/lib", help="output folder")
     command.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: the usable cores)")
     commands.add_parser("datasheets", help="write doc/datasheets from lib/ and build/signoff/gusset/report.json")
+    command = commands.add_parser("floorcheck", help="check a routed DEF's cells per footer and its tap paths")
+    command.add_argument("def_file", metavar="DEF", help="the routed DEF, such as build/block/counter.def")
+    command.add_argument("--rated-cells", type=int, help="cells that one footer may serve "
+                         "(default: rated_cells of block/counter/config.tcl)")
     arguments = parser.parse_args(argv)
+
+    # Check a routed block's floorplan
+    if arguments.command == "floorcheck":
+        return floor_check(arguments)
 
     # Write the datasheets
     if arguments.command == "datasheets":

@@ -1,13 +1,17 @@
 """Counter floorplan and placement"""
 
+import importlib.util
 import os
+import re
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
 import pytest
 
-from gusset import block
+from gusset import block, floorcheck
+from gusset.cells import CELLS
 from gusset.views import datasheet
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -220,4 +224,238 @@ def test_guide_gives_the_block_figures():
     for text in expected:
         print(f"guide gives '{text}'")
         assert text in guide
+
+
+# Floorplan checks
+
+def floor_layout(case):
+    return floorcheck.read_layout(CASES / f"{case}.def")
+
+
+def floor_check(case, rated):
+    print(f"case {case} at {rated} cells a footer")
+    return floorcheck.check(CASES / f"{case}.def", rated)
+
+
+def test_block_cases_match_their_generator(tmp_path):
+    spec = importlib.util.spec_from_file_location("write_blocks", CASES / "write_blocks.py")
+    writer = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(writer)
+    writer.write(tmp_path)
+    for name in writer.CASES:
+        assert (tmp_path / f"{name}.def").read_text() == (CASES / f"{name}.def").read_text(), name
+
+
+def test_routed_counter_passes_the_floorplan_checks():
+    rated = floorcheck.configured_rated_cells()
+    lines, failures = floorcheck.check(ROUTED, rated)
+    figures = block.read_figures(FIGURES)
+    print("\n".join(lines))
+    assert failures == []
+    groups, unfed = floorcheck.footer_loads(floorcheck.read_layout(ROUTED))
+    assert unfed == [] and len(groups) == 1
+    assert len(groups[0].footers) == figures["footers"] and len(groups[0].cells) == figures["gated_cells"]
+    assert groups[0].rows == ("ROW_1", "ROW_2", "ROW_3", "ROW_4")
+    assert f"{figures['tap_vgnd_cells']:.0f} of {figures['tap_vgnd_cells']:.0f} taps reach" in lines[-1]
+
+
+@pytest.mark.parametrize("rated, passes", [(24, False), (25, True)])
+def test_routed_counter_just_past_its_rating(rated, passes):
+    lines, failures = floorcheck.check(ROUTED, rated)
+    print(f"rated {rated}: {failures}")
+    assert (failures == []) == passes
+    assert any("serve 49 cells, more than 24 each" in failure for failure in failures) != passes
+
+
+def test_footer_block_counts_logic_only():
+    groups, unfed = floorcheck.footer_loads(floor_layout("footer_block"))
+    print(f"{[group.cells for group in groups]}")
+    assert unfed == [] and len(groups) == 1
+    assert groups[0].footers == ("footer_2_22",) and groups[0].rows == ("ROW_1", "ROW_2", "ROW_3", "ROW_4")
+    assert groups[0].cells == tuple(f"next_inv_1_{k}" for k in range(5)) + tuple(f"next_nand2_1_{k}" for k in range(3))
+    lines, failures = floor_check("footer_block", 8)
+    assert failures == [] and "10 of 10 taps reach" in lines[-1]
+
+
+def test_counted_cells_are_the_logic_cells():
+    layout = floor_layout("footer_block")
+    for name, entry in CELLS.items():
+        macro = layout.macros[name]
+        counted = floorcheck.counts(macro) and not floorcheck.is_footer(name, macro)
+        print(f"{name}: LEF CLASS {macro.kind}, counted {counted}")
+        assert counted == (bool(entry.functions) and not entry.switch)
+
+
+@pytest.mark.parametrize("case, passes", [("rated", True), ("rated_plus_one", False)])
+def test_rated_block_and_one_past_it(case, passes):
+    rated = int(config("rated_cells"))
+    groups, _ = floorcheck.footer_loads(floor_layout(case))
+    assert len(groups) == 1 and len(groups[0].cells) == rated * len(groups[0].footers) + (0 if passes else 1)
+    lines, failures = floor_check(case, rated)
+    assert (failures == []) == passes, failures
+    if not passes:
+        assert failures == [f"footers {groups[0].footers[0]} serve {rated + 1} cells, more than {rated} each"]
+
+
+@pytest.mark.parametrize("case, heavy, light", [("lower_region_heavier", "footer_2_22", "footer_8_22"),
+                                                ("upper_region_heavier", "footer_8_22", "footer_2_22")])
+def test_most_loaded_footer_in_either_order(case, heavy, light):
+    groups, _ = floorcheck.footer_loads(floor_layout(case))
+    worst = floorcheck.most_loaded(groups)
+    print(f"case {case}: most loaded {worst.footers} with {worst.per_footer}")
+    assert worst.footers == (heavy,) and worst.per_footer == 5
+    lines, failures = floor_check(case, 4)
+    assert failures == [f"footers {heavy} serve 5 cells, more than 4 each"]
+    assert f"most cells a footer: 5.0, on {heavy}" in lines
+    assert floor_check(case, 5)[1] == []
+
+
+def test_cut_strap_names_the_taps_cut_off():
+    lines, failures = floor_check("strap_cut", 192)
+    assert failures == ["taps with no metal path to their supply pin: tap_1_0 tap_2_0 tap_3_0 tap_4_0"]
+    assert "6 of 10 taps reach" in lines[-1]
+
+
+def test_gated_cell_on_an_unfed_row_fails():
+    lines, failures = floor_check("unfed_inverter", 192)
+    assert failures == ["gated cells on rows that no footer feeds: inv_1_5"]
+
+
+def test_routed_strap_cut_names_its_column(tmp_path):
+    text = routed_text()
+    strap = "      NEW met2 260 + SHAPE STRIPE ( 30130 2720 ) ( 30130 21760 )\n"
+    assert strap in text
+    (tmp_path / "cut.def").write_text(text.replace(strap, ""))
+    lines, failures = floorcheck.check(tmp_path / "cut.def", 192)
+    print(failures)
+    assert failures == ["taps with no metal path to their supply pin: tap_1_59 tap_2_59 tap_3_59 tap_4_59"]
+
+
+def routed_text():
+    if not ROUTED.is_file():
+        pytest.fail(f"{ROUTED} is missing; make counter writes it")
+    return ROUTED.read_text()
+
+
+def test_via_of_the_vias_section_is_read(tmp_path):
+    text = (CASES / "footer_block.def").read_text()
+    section = ("VIAS 1 ;\n    - strap_via + RECT met1 ( -160 -130 ) ( 160 130 ) + RECT via ( -75 -75 ) ( 75 75 )"
+               " + RECT met2 ( -130 -160 ) ( 130 160 ) ;\nEND VIAS\n")
+    text = text.replace("PINS 1 ;", section + "PINS 1 ;").replace("M1M2_PR", "strap_via")
+    (tmp_path / "vias.def").write_text(text)
+    lines, failures = floorcheck.check(tmp_path / "vias.def", 192)
+    assert failures == [] and "10 of 10 taps reach" in lines[-1]
+
+    # Leave the via without its cut, so that no strap reaches a rail
+    (tmp_path / "vias.def").write_text(text.replace(" + RECT via ( -75 -75 ) ( 75 75 )", ""))
+    lines, failures = floorcheck.check(tmp_path / "vias.def", 192)
+    assert failures and "0 of 10 taps reach" in lines[-1]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("( 2990 2720 ) ( 2990 19040 )", "( 2990 2720 ) ( 2990 )", "a point holds two coordinates"),
+    ("( 2990 2720 ) ( 2990 19040 )", "( 2990 2720 ) ( 3000 19040 )", "neither horizontal nor vertical"),
+    ("( 2990 2720 ) M1M2_PR", "( 2990 2720 ) M1M2_XX", "via M1M2_XX is defined in neither"),
+    ("met2 260 + SHAPE STRIPE ( 2990", "met2 260 + STYLE 1 ( 2990", "STYLE and MASK are not read"),
+    ("+ USE GROUND\n      + ROUTED met1 0", "+ USE GROUND + SHIELD VDD\n      + ROUTED met1 0", "option SHIELD"),
+    ("met2 260 + SHAPE STRIPE ( 2990", "metal9 260 + SHAPE STRIPE ( 2990", "'metal9' is not a routing layer"),
+    ("SPECIALNETS 2 ;", "SPECIALNETS 3 ;", "declares 3 entries and holds 2"),
+    ("+ LAYER met2 ( -230 -500 ) ( 230 500 )", "+ POLYGON met2 ( -230 -500 ) ( 230 500 ) ( 0 0 )", "option POLYGON"),
+    ("+ FIXED ( 26450 500 ) N ;", "+ FIXED ( 26450 500 ) E ;", "not a row orientation"),
+    ("    - VSS + NET VSS", "    - VSX + NET VSS", "no block pin VSS"),
+    ("    - VSS ( PIN VSS )", "    - VSX ( PIN VSS )", "no special net VSS"),
+    ("( tap_0_0 VGND )", "( tap_9_9 VGND )", "component tap_9_9, which the DEF does not place"),
+    ("( tap_0_0 VGND )", "( tap_0_0 VNB )", "has no pin VNB"),
+    ("gusset__inv_1 + FIXED ( 3220", "gusset__inv_9 + FIXED ( 3220", "no LEF macro for gusset__inv_9"),
+    ("gusset__footer_x8 + FIXED", "gusset__fill_8 + FIXED", "no footer"),
+    ("tap_vgnd + FIXED", "fill_1 + FIXED", "no tap cell"),
+    ("( 2990 2720 ) M1M2_PR", "M1M2_PR ( 2990 2720 )", "before any point"),
+])
+def test_garbled_block_fails(tmp_path, old, new, message):
+    text = (CASES / "footer_block.def").read_text()
+    assert old in text
+    (tmp_path / "garbled.def").write_text(text.replace(old, new))
+    print(f"'{old}' made '{new}'")
+    with pytest.raises(block.BlockError, match=re.escape(message)):
+        floorcheck.check(tmp_path / "garbled.def", 192)
+
+
+def test_missing_def_and_lef_fail(tmp_path, monkeypatch):
+    with pytest.raises(block.BlockError, match="is not there"):
+        floorcheck.check(CASES / "missing.def", 192)
+    technology, cells = floorcheck.default_lefs()
+    with pytest.raises(block.BlockError, match="cell LEF .* is not there"):
+        floorcheck.check(CASES / "footer_block.def", 192, technology, [*cells, tmp_path / "missing.lef"])
+
+    # Leave out the tap's LEF, and then its VNB pin
+    without_tap = [lef for lef in cells if "tap_vgnd" not in lef.name]
+    with pytest.raises(block.BlockError, match="no LEF macro for gusset__tap_vgnd"):
+        floorcheck.check(CASES / "footer_block.def", 192, technology, without_tap)
+    tap = (ROOT / "lef" / "gusset__tap_vgnd.lef").read_text()
+    start, end = tap.index("  PIN VNB"), tap.index("  END VNB\n") + len("  END VNB\n")
+    (tmp_path / "gusset__tap_vgnd.lef").write_text(tap[:start] + tap[end:])
+    with pytest.raises(block.BlockError, match="tap_1_0: gusset__tap_vgnd has no pin VNB"):
+        floorcheck.check(CASES / "footer_block.def", 192, technology, [*without_tap, tmp_path / "gusset__tap_vgnd.lef"])
+
+    # Leave the kit out
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(block.BlockError, match="PDK_ROOT is not set"):
+        floorcheck.check(CASES / "footer_block.def", 192)
+
+
+@pytest.mark.parametrize("rated", [0, -1, "192", 1.5, True])
+def test_floorcheck_refuses_a_garbled_rating(rated):
+    with pytest.raises(block.BlockError, match="not a positive count"):
+        floorcheck.check(CASES / "footer_block.def", rated)
+
+
+def test_configured_rating_and_its_override(monkeypatch):
+    monkeypatch.delenv("RATED_CELLS", raising=False)
+    assert floorcheck.configured_rated_cells() == int(config("rated_cells")) == 192
+    monkeypatch.setenv("RATED_CELLS", "48")
+    assert floorcheck.configured_rated_cells() == 48
+    monkeypatch.setenv("RATED_CELLS", "many")
+    with pytest.raises(block.BlockError, match="rated_cells reads 'many'"):
+        floorcheck.configured_rated_cells()
+    with pytest.raises(block.BlockError, match="rated_cells reads ''"):
+        floorcheck.configured_rated_cells(CASES / "missing.tcl")
+
+
+@pytest.mark.parametrize("orient, placed", [("N", (110, 220, 130, 260)), ("FS", (110, 240, 130, 280)),
+                                            ("FN", (170, 220, 190, 260)), ("S", (170, 240, 190, 280))])
+def test_cell_shapes_turn_with_the_row(orient, placed):
+    assert floorcheck.place((10, 20, 30, 60), orient, 100, 100, 100, 200) == placed
+
+
+def test_place_refuses_a_turned_cell():
+    with pytest.raises(block.BlockError, match="E is not a row orientation"):
+        floorcheck.place((10, 20, 30, 60), "E", 100, 100, 100, 200)
+
+
+@pytest.mark.parametrize("second, joined", [
+    (("met1", 10, 0, 20, 10), True),  # shares an edge
+    (("met1", 10, 10, 20, 20), False),  # shares a corner only
+    (("met1", 11, 0, 20, 10), False),  # stands apart
+    (("met2", 5, 5, 20, 20), False),  # overlaps on another layer
+    (("via", 5, 5, 8, 8), True),  # a cut over it
+    (("via", 10, 5, 12, 8), False),  # a cut that only touches it
+    (("via2", 5, 5, 8, 8), False),  # a cut between other layers
+])
+def test_shapes_join_by_overlap_and_cuts(second, joined):
+    technology = floor_layout("footer_block").technology
+    for pair in [(("met1", 0, 0, 10, 10), second), (second, ("met1", 0, 0, 10, 10))]:
+        shapes = [floorcheck.Shape(*shape, "test") for shape in pair]
+        joins = floorcheck.connected(shapes, technology)
+        print(f"{pair}: joined {joins.root(0) == joins.root(1)}")
+        assert (joins.root(0) == joins.root(1)) == joined
+
+
+def test_floorcheck_command(tmp_path):
+    for case, code, text in [("footer_block", 0, "floorcheck: passed"),
+                             ("strap_cut", 1, "FAIL: taps with no metal path to their supply pin: tap_1_0"),
+                             ("missing", 1, "FAIL: "), ]:
+        result = subprocess.run([sys.executable, "-m", "gusset", "floorcheck", str(CASES / f"{case}.def")],
+                                capture_output=True, text=True, timeout=120, cwd=ROOT)
+        print(f"case {case}: exit {result.returncode}")
+        assert result.returncode == code and text in result.stdout + result.stderr
 
