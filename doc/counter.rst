@@ -367,6 +367,69 @@ what lies inside. It joins the gusset fill to the region before the last
    * - build/block/counter/figures.txt
      - The block's figures below
 
+Floorplan checks
+~~~~~~~~~~~~~~~~
+
+``make counter`` ends by checking the routed DEF with
+``gusset/floorcheck.py``. You can run the script on its own::
+
+   .venv/bin/python -m gusset floorcheck build/block/counter.def
+
+It reads the DEF with the kit's technology LEF and cell LEF,
+``lef/gusset_switch.lef`` and gusset's cell LEF, and makes two checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Check
+     - Passes when
+   * - Cells per footer
+     - Each group of footers serves no more than rated_cells cells per
+       footer. A footer feeds every row whose VGND rail lies under its VGND
+       pin, where an N row has its VGND rail at its bottom edge and an FS row
+       at its top. Footers whose rows meet form one group and share all of
+       those rows. A cell counts when its LEF CLASS is plain CORE, which
+       every logic cell has. Fill and taps hold no transistor and do not
+       count. A low-Vt logic cell on a row that no footer feeds fails.
+   * - Tap paths
+     - Every gusset__tap_vgnd's VNB pin reaches the block's VSS pin through
+       metal and vias alone. The path may use the VSS special wiring with
+       its vias, the VSS pin's shape, and the LEF pin shapes of the cell
+       pins that the VSS net joins. Shapes join where they overlap or share
+       an edge on one layer, and through a cut that overlaps the routing
+       layers on both of its sides.
+
+The footers' own p-taps join VNB to VSS through the substrate, so LVS
+cannot tell a tap column without its strap. The tap-path check is what finds
+one, and it names each tap that is cut off.
+
+The script takes rated_cells from ``block/counter/config.tcl``, so the
+environment variable RATED_CELLS overrides it as it does for the floorplan.
+``--rated-cells`` sets it for one run. The script prints each footer group
+and the taps reached. It exits with status 1 and the reasons when a check
+fails, and also when it can't read a statement of a section that it reads,
+or finds a LEF file, macro, pin, via or section missing.
+
+The table gives what the command above printed for the routed counter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Footers
+     - footer_1 and footer_3
+   * - Rows that they feed
+     - ROW_1 to ROW_4
+   * - Cells on those rows
+     - 49
+   * - Cells per footer
+     - 24.5
+   * - Taps that reach VSS
+     - 16 of 16
+
 Area and footers
 ----------------
 

@@ -459,3 +459,20 @@ def test_floorcheck_command(tmp_path):
         print(f"case {case}: exit {result.returncode}")
         assert result.returncode == code and text in result.stdout + result.stderr
 
+
+def test_guide_gives_the_floorcheck_figures():
+    layout = floorcheck.read_layout(ROUTED)
+    (group,), _ = floorcheck.footer_loads(layout)
+    taps, unreached = floorcheck.tap_paths(layout)
+    guide = " ".join(GUIDE.read_text().split())
+    expected = [
+        f"Footers - {' and '.join(group.footers)}",
+        f"Rows that they feed - {group.rows[0]} to {group.rows[-1]}",
+        f"Cells on those rows - {len(group.cells)}",
+        f"Cells per footer - {group.per_footer:.1f}",
+        f"Taps that reach VSS - {len(taps) - len(unreached)} of {len(taps)}",
+        "python -m gusset floorcheck build/block/counter.def",
+    ]
+    for text in expected:
+        print(f"guide gives '{text}'")
+        assert text in guide
