@@ -22,7 +22,12 @@ module gusset__clamp0_1 (
     inout VPB;
     inout VPWR;
 `endif
+`ifdef USE_POWER_PINS
+    wire powered = VPWR === 1'b1 && VGND === 1'b0;
+    assign X = powered ? A & ~SLEEP : 1'bx;
+`else
     assign X = A & ~SLEEP;
+`endif
     specify
         (A +=> X) = (0.124, 0.119);
         (SLEEP -=> X) = (0.220, 0.137);

@@ -16,7 +16,8 @@ module gusset__footer_x8 (
     inout VSS;
 `endif
 `ifdef USE_POWER_PINS
-    bufif1 switch (VGND, VSS, SLEEP_B);
+    // Close 0.131 ns after SLEEP_B rises, the wake time 0.1303 ns rounded up to the picosecond
+    bufif1 #(0.131, 0.131, 0) switch (VGND, VSS, SLEEP_B);
 `endif
 endmodule
 `endcelldefine

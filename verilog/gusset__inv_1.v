@@ -20,7 +20,12 @@ module gusset__inv_1 (
     inout VPB;
     inout VPWR;
 `endif
+`ifdef USE_POWER_PINS
+    wire powered = VPWR === 1'b1 && VGND === 1'b0;
+    assign Y = powered ? ~A : 1'bx;
+`else
     assign Y = ~A;
+`endif
     specify
         (A -=> Y) = (0.068, 0.065);
     endspecify

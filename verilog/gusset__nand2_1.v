@@ -22,7 +22,12 @@ module gusset__nand2_1 (
     inout VPB;
     inout VPWR;
 `endif
+`ifdef USE_POWER_PINS
+    wire powered = VPWR === 1'b1 && VGND === 1'b0;
+    assign Y = powered ? ~(A & B) : 1'bx;
+`else
     assign Y = ~(A & B);
+`endif
     specify
         (A -=> Y) = (0.086, 0.090);
         (B -=> Y) = (0.073, 0.082);

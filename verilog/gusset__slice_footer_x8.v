@@ -63,6 +63,21 @@ module gusset__slice_footer_x8 (
     inout VPWR;
     inout VSS;
 `endif
+`ifdef USE_POWER_PINS
+    wire powered = VPWR === 1'b1 && VSS === 1'b0;
+    assign Z0 = powered ? (SLEEP_B ? A0 : 1'bx) : 1'bx;
+    assign Z1 = powered ? (SLEEP_B ? A1 : 1'bx) : 1'bx;
+    assign Z2 = powered ? (SLEEP_B ? A2 : 1'bx) : 1'bx;
+    assign Z3 = powered ? (SLEEP_B ? A3 : 1'bx) : 1'bx;
+    assign Z4 = powered ? (SLEEP_B ? A4 : 1'bx) : 1'bx;
+    assign Z5 = powered ? (SLEEP_B ? A5 : 1'bx) : 1'bx;
+    assign Z6 = powered ? (SLEEP_B ? A6 : 1'bx) : 1'bx;
+    assign Z7 = powered ? (SLEEP_B ? A7 : 1'bx) : 1'bx;
+    assign Z8 = powered ? (SLEEP_B ? A8 : 1'bx) : 1'bx;
+    assign Z9 = powered ? (SLEEP_B ? A9 : 1'bx) : 1'bx;
+    assign Z10 = powered ? (SLEEP_B ? A10 : 1'bx) : 1'bx;
+    assign Z11 = powered ? (SLEEP_B ? A11 : 1'bx) : 1'bx;
+`else
     assign Z0 = SLEEP_B ? A0 : 1'bx;
     assign Z1 = SLEEP_B ? A1 : 1'bx;
     assign Z2 = SLEEP_B ? A2 : 1'bx;
@@ -75,5 +90,6 @@ module gusset__slice_footer_x8 (
     assign Z9 = SLEEP_B ? A9 : 1'bx;
     assign Z10 = SLEEP_B ? A10 : 1'bx;
     assign Z11 = SLEEP_B ? A11 : 1'bx;
+`endif
 endmodule
 `endcelldefine

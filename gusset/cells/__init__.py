@@ -9,6 +9,10 @@ from .inverters import inv_1
 from .nand import nand2_1
 from .switches import footer_x8
 from .taps import tap_vgnd
+from ..views.verilog import switch
+
+# Slowest gated_x8.wake_ns over the sign-off corners, so that the footer's model wakes no sooner than the bench
+FOOTER_WAKE_NS = 0.1303
 
 
 @dataclasses.dataclass(frozen=True)
@@ -30,7 +34,7 @@ CELLS = {
     "gusset__clamp0_1": Entry(clamp0_1, {"X": "A & !SLEEP"}, ("A", "SLEEP"), always_on=True, isolation="SLEEP",
                               kit_peer="sky130_fd_sc_hd__lpflow_inputiso0p_1"),
     "gusset__footer_x8": Entry(footer_x8, {}, ("SLEEP_B",), switch=True,
-                               power_model=("bufif1 switch (VGND, VSS, SLEEP_B);",)),
+                               power_model=switch("VGND", "VSS", "SLEEP_B", FOOTER_WAKE_NS)),
 }
 
 # Add the gated-row fills, which a gated row pair takes in place of the kit's fill

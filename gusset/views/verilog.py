@@ -1,6 +1,7 @@
 """Verilog functional models"""
 
 import dataclasses
+import math
 import re
 
 from .. import liberty
@@ -11,6 +12,9 @@ TYPICAL_POINT = (2, 2)
 
 # Path polarity by Liberty timing sense
 POLARITY = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
+
+# The kit's supply and ground pins, and the true ground pin of a switch
+SUPPLY, GROUND, TRUE_GROUND = "VPWR", "VGND", "VSS"
 
 
 class SpecifyError(ValueError):
@@ -77,12 +81,33 @@ def expression(function):
     return function.replace("!", "~")
 
 
+def true_rails(supplies) -> tuple[str, str]:
+    """The supply and ground pins that a cell's outputs need at true levels.
+
+    A cell with a VSS pin switches its own VGND, so VSS is its true ground.
+    """
+    ground = TRUE_GROUND if TRUE_GROUND in supplies else GROUND
+    if SUPPLY not in supplies or ground not in supplies:
+        raise ValueError(f"the supply pins {', '.join(supplies) or 'none'} lack {SUPPLY} or {ground}")
+    return SUPPLY, ground
+
+
+def switch(rail, supply, enable, wake_ns) -> tuple[str, ...]:
+    """Lines that join a switch's rail to its supply wake_ns after the enable rises, and release it at once."""
+    if not wake_ns > 0:
+        raise ValueError(f"a switch needs a wake time above 0 ns, not {wake_ns!r}")
+    delay = math.ceil(round(wake_ns * 1000, 6)) / 1000
+    return (f"// Close {delay:.3f} ns after {enable} rises, the wake time {wake_ns:g} ns rounded up to the picosecond",
+            f"bufif1 #({delay:.3f}, {delay:.3f}, 0) switch ({rail}, {supply}, {enable});")
+
+
 def write_verilog(name, outputs, inputs, supplies, functions, power_model=(), assigns=None, paths=(), source=""):
     """A module with power pins behind USE_POWER_PINS and one continuous assignment per output.
 
     paths gives the module path delays of a specify block, and source names the Liberty they come from.
     power_model holds lines that drive the rails from the supplies, for a switch, under USE_POWER_PINS.
     assigns gives an output a Verilog expression of its own, for what a Liberty function can't say.
+    Under USE_POWER_PINS every output is X unless the cell's true rails are at 1 and 0, as in the kit's models.
     """
     assigns = assigns or {}
     signals = list(outputs) + list(inputs)
@@ -106,8 +131,18 @@ def write_verilog(name, outputs, inputs, supplies, functions, power_model=(), as
     lines += ["`ifdef USE_POWER_PINS", *[f"    inout {port};" for port in supplies], "`endif"]
     if power_model:
         lines += ["`ifdef USE_POWER_PINS", *[f"    {line}" for line in power_model], "`endif"]
-    for output in outputs:
-        lines.append(f"    assign {output} = {assigns[output] if output in assigns else expression(functions[output])};")
+    values = {output: assigns[output] if output in assigns else expression(functions[output]) for output in outputs}
+
+    # Gate the outputs on the true rails
+    if outputs:
+        supply, ground = true_rails(supplies)
+        lines += ["`ifdef USE_POWER_PINS", f"    wire powered = {supply} === 1'b1 && {ground} === 1'b0;"]
+        lines += [f"    assign {output} = powered ? {f'({value})' if '?' in value else value} : 1'bx;"
+                  for output, value in values.items()]
+        lines.append("`else")
+    lines += [f"    assign {output} = {value};" for output, value in values.items()]
+    if outputs:
+        lines.append("`endif")
     if paths:
         lines += specify(paths)
     lines += ["endmodule", "`endcelldefine", ""]
