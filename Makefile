@@ -26,7 +26,7 @@ COUNTER_GDS = $(KIT_CELLS)/gds/sky130_fd_sc_hd.gds $(filter-out %slice_footer_x8
 OPENROAD := openroad -exit -no_init
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all library cells views datasheets synth counter counter-picture test clean
+.PHONY: all library cells views datasheets synth counter counter-picture counter-waves test clean
 
 all: library counter
 
@@ -97,6 +97,17 @@ build/block/counter.gds: block/counter/stream.py build/block/counter.def $(CELLS
 # Draw the routed counter for its guide
 counter-picture: build/block/counter.gds
 	$(KLAYOUT_PYTHON) block/counter/picture.py --gds $< --out doc/counter.png
+
+# Run the gate-level testbench on the routed netlist with power pins, and draw its sleep and wake for the guide
+GATESIM := $(COUNTER)/gatesim
+counter-waves: build/block/counter.def $(BIN)/python
+	mkdir -p $(GATESIM)
+	iverilog -g2012 -DFUNCTIONAL -DUSE_POWER_PINS -DUNIT_DELAY=#1 -s counter_gatesim_tb -o $(GATESIM)/counter_gatesim_tb.vvp \
+		tests/cases/counter_gatesim_tb.v $(COUNTER)/counter_power.v $(wildcard verilog/gusset__*.v) \
+		$(KIT_CELLS)/verilog/primitives.v $(KIT_CELLS)/verilog/sky130_fd_sc_hd.v
+	vvp -n $(GATESIM)/counter_gatesim_tb.vvp +vcd=$(GATESIM)/counter_sleep.vcd | tee $(GATESIM)/counter_gatesim_tb.log
+	grep -q '^counter_gatesim_tb: PASS' $(GATESIM)/counter_gatesim_tb.log
+	$(BIN)/python block/counter/waves.py --vcd $(GATESIM)/counter_sleep.vcd --out doc/counter_sleep.svg
 
 # Sign off every configuration, then run the unit tests, which read some figures of those runs, and list what
 # is still open

@@ -87,6 +87,145 @@ input low, so keep the clock stopped for as long as SLEEP is high. A clock
 edge in sleep clears the count. The register keeps its count through sleep,
 because it sits on true rails.
 
+Sleep and wake
+--------------
+
+In sleep the footers cut the gated logic off from true ground, and
+VGND_GATED floats. The register, the clamps and the clock buffer stay on true
+rails, so the count survives. The clamps are what keep the floating logic away
+from the register and the tc port, and so the order of the control ports
+matters. The block expects the following sequence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 60
+
+   * - Step
+     - Action
+     - Effect
+   * - 1
+     - Stop the clock with clk low
+     - The register holds its count.
+   * - 2
+     - Raise SLEEP
+     - Every clamp drives its output low, so each D input is 0 and tc is 0.
+   * - 3
+     - Lower SLEEP_B
+     - The footers open and VGND_GATED floats. The gated outputs are unknown,
+       and the clamps block them.
+   * - 4
+     - Raise SLEEP_B
+     - The footers close and pull VGND_GATED to VSS within the footer's wake
+       time, and the gated logic settles on the held count.
+   * - 5
+     - Lower SLEEP once VGND_GATED has settled
+     - The clamps pass the next count and tc again.
+   * - 6
+     - Start the clock
+     - The count goes on from where it stopped.
+
+Steps 1 to 3 put the block to sleep and steps 4 to 6 wake it. Keep at least
+the footer's wake time between steps 4 and 5. The footer_x8 datasheet gives
+that time at each corner as the gated_x8 bench's ``wake_ns``. If you lower
+SLEEP earlier, the clamps pass the unknown outputs of logic that is not yet
+powered to the D inputs and to tc.
+
+.. figure:: counter_sleep.svg
+   :width: 100%
+
+   The sleep and wake sequence, drawn by ``make counter-waves`` from the VCD of
+   ``tests/cases/counter_gatesim_tb.v`` run on
+   ``build/block/counter/counter_power.v``. The count stops at 0xFA, stays
+   there through 100 ns of sleep, and then counts through 0xFF to 0x00 with tc
+   high for the 0xFF cycle. The dashed line in the VGND_GATED trace is the
+   floating virtual ground.
+
+Power-aware models
+~~~~~~~~~~~~~~~~~~
+
+The gusset models in ``verilog/`` model the rails when you compile them with
+USE_POWER_PINS defined, as the kit's models do. Without USE_POWER_PINS they
+compute their function whatever the rails do.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Cell
+     - Under USE_POWER_PINS
+   * - inv_1, nand2_1
+     - Y is X unless VPWR is 1 and VGND is 0. On the virtual ground of an
+       open footer, VGND is z and Y is X.
+   * - clamp0_1
+     - X is A & !SLEEP while VPWR is 1 and VGND is 0, and X otherwise. With
+       SLEEP high, X is 0 even when A is X or z.
+   * - footer_x8
+     - Drives VGND from VSS once SLEEP_B has been high for the wake time, and
+       releases VGND to z as soon as SLEEP_B falls.
+   * - slice_footer_x8
+     - Z is X unless VPWR is 1 and VSS is 0, because the slice switches its own
+       VGND.
+
+The footer's wake time is ``FOOTER_WAKE_NS`` in ``gusset/cells/__init__.py``,
+the slowest ``gated_x8.wake_ns`` over the corners of the sign-off run. The
+model rounds it up to the picosecond. ``tests/test_gatesim.py`` holds the
+value to the worst ``spec.footer_x8_wake`` of
+``build/signoff/gusset/report.json``, and fails if the report or the figure
+is missing.
+
+Gate-level test
+~~~~~~~~~~~~~~~
+
+``tests/test_gatesim.py`` runs ``tests/cases/counter_gatesim_tb.v`` on the
+routed netlist with power pins in Icarus Verilog, with the gusset models from
+``verilog/`` and the kit's ``primitives.v`` and ``sky130_fd_sc_hd.v``,
+compiled with FUNCTIONAL, USE_POWER_PINS and UNIT_DELAY set to ``#1``. The
+testbench drives VDD to 1 and VSS to 0. It resets the counter at power-on,
+counts to 0xFA, runs steps 1 to 6 with 100 ns of sleep and 5 ns between
+steps 4 and 5, and counts through 0xFF to 0x00. It checks count and tc on both
+sides of every clock edge and while asleep, and checks that VGND_GATED is z
+in sleep and 0 after waking.
+
+The test generates an X monitor for each netlist in its temporary folder. It
+reads the netlist with ``gusset.netlist`` and the pin directions of the kit's
+cells and gusset's cells from their LEF. It counts a cell as always-on when
+its VPWR pin is on VDD and its true ground, VSS for a switch and VGND for
+every other cell, is on VSS. The monitor watches every input of those cells
+except the data input A of a clamp, and every bit of count and tc. From the
+end of the power-on reset on, any X or z there fails the test, and the monitor
+prints the instance, the pin and the time. A cell that you add on true rails
+is watched without a change to the testbench. For
+``build/block/counter/counter_power.v`` the test prints 36 watched inputs,
+which are CLK, D and RESET_B of the eight flip-flops, A of the clock buffer,
+SLEEP of the nine clamps and SLEEP_B of the two footers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Case
+     - Result that the test requires
+   * - Clean run
+     - The testbench passes and the monitor sees no X.
+   * - SLEEP lowered 1 ps before the footer model closes
+     - X at tc and at the D inputs
+   * - SLEEP lowered 1 ps after the footer model closes
+     - The testbench passes and the monitor sees no X.
+   * - ``next_count[5]`` forced to X for 1 ns between clock edges
+     - X at D of count_reg_5, at the time of the force
+   * - ``tests/faults/footer_sleep_b_on_sleep.patch``
+     - X at the D input of every flip-flop
+   * - ``tests/faults/missing_d_clamp.patch``
+     - X at D of count_reg_3
+
+The fault ``footer_sleep_b_on_sleep`` ties the footers' SLEEP_B pins to SLEEP
+in a copy of ``block/counter/floorplan.tcl``, and the test runs the floorplan,
+placement and routing again in its temporary folder. The fault
+``missing_d_clamp`` removes clamp_next_3 from a copy of the routed netlist and
+feeds count_reg_3 straight from the gated logic. The testbench alone passes
+this fault, because the clock is stopped while that D input is X. Only the
+monitor catches it.
+
 Synthesis
 ---------
 
