@@ -80,12 +80,9 @@ After reset_n rises, the count advances on every rising clock edge on which
 enable is high, and rolls over from 0xFF to 0x00. tc comes from the gated
 logic through a clamp, so it follows count and enable within the same cycle.
 
-To put the block to sleep, stop the clock, raise SLEEP, and then lower
-SLEEP_B. To wake it, raise SLEEP_B, wait until the virtual ground has settled,
-lower SLEEP, and then start the clock again. In sleep the clamps hold every D
-input low, so keep the clock stopped for as long as SLEEP is high. A clock
-edge in sleep clears the count. The register keeps its count through sleep,
-because it sits on true rails.
+The next section gives the order in which you put the block to sleep and
+wake it. In sleep the clamps hold every D input low, so keep the clock stopped
+for as long as SLEEP is high. A clock edge in sleep clears the count.
 
 Sleep and wake
 --------------
@@ -614,9 +611,11 @@ KLayout deck. LVS tells VGND_GATED from VSS. The fault
 the virtual-ground rails that it crosses, and the routed check must fail it in
 LVS.
 
-The power-aware gate-level test, the checks of the routed DEF for the cells
-per footer and for a metal path from every tap to VSS, and the bounce bench
-are not built yet. They stand under ``block:counter`` in ``signoff/pending``.
+Sign-off cannot tell whether the block sleeps and wakes in the right order,
+how many cells each footer serves, or whether a tap column has lost its strap.
+The gate-level test and the floorplan checks above cover those. The bounce
+bench, which sets the footer count from the counter's own rollover edges, is
+not built yet, and stands under ``block:counter`` in ``signoff/pending``.
 
 Building the next block
 -----------------------
@@ -681,7 +680,9 @@ and checks of ``gusset/netlist.py`` on small netlists, each with one fault.
    * - Footer floor
      - ``footer_floor`` at and one cell past each multiple of the rated
        block, and refusing a count that is not a whole number. The
-       floorplan stops with 0 footers and runs with 1.
+       floorplan stops with 0 footers and runs with 1. With one footer and
+       RATED_CELLS set to 48, one cell short of the 49 gated cells, it
+       stops, and with 49 it runs.
    * - Rated block
      - rated_cells in ``config.tcl`` equals footer_x8_rated_cells in the
        report of the same CI's ``signoff run signoff/gusset.toml``.
@@ -696,8 +697,18 @@ and checks of ``gusset/netlist.py`` on small netlists, each with one fault.
        second row, there are as many footers as config.tcl says, and every
        row holds a tap, or a footer, in every column, with no two columns
        more than 14 um apart.
+   * - Floorplan checks
+     - The routed DEF passes ``gusset.floorcheck``, and fails with a rating
+       of 24 cells a footer while it passes with 25. Cases written by
+       ``tests/cases/counter/write_blocks.py`` hold a block at its rating and
+       one cell past it, two footer regions loaded unequally in both orders,
+       a gated cell on a row that no footer feeds, and a cut strap, whose
+       taps the check must name. A copy of the routed DEF with one tap
+       column's strap removed must fail, and a missing or garbled DEF or LEF
+       must fail.
 
-Two deliberate test bugs in ``tests/faults/`` must fail.
+Two deliberate test bugs in ``tests/faults/`` must fail the netlist tests. The
+two that the gate-level test must fail are in its own section above.
 
 .. list-table::
    :header-rows: 1

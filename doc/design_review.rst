@@ -592,9 +592,10 @@ Findings of the counter and sizing review
 
 The plan for the routed counter and the footer sizing study was read again
 before either was built, and seven findings came out of it. S5 was handled in
-the slice before the review, and S7 is covered by the routed counter. The
-others concern parts that are not built yet, and their last column names the
-open item in ``signoff/pending`` that will cover them.
+the slice before the review, S7 is covered by the routed counter, and S6 by
+the counter's gate-level test. The others concern parts that are not built
+yet, and their last column names the open item in ``signoff/pending`` that
+will cover them.
 
 .. list-table::
    :header-rows: 1
@@ -660,7 +661,13 @@ open item in ``signoff/pending`` that will cover them.
        clock starts again, so no X is sampled.
      - The gate-level test fails on X at any input of an always-on cell
        other than a clamp's A pin, at any time.
-     - ``block:counter``, whose gate-level test is not written yet
+     - ``tests/test_gatesim.py``, which runs the routed netlist with power
+       pins in Icarus Verilog and watches every input of the always-on cells
+       but the clamps' A pins, and every block output, from the end of reset
+       on. On a copy of the netlist without clamp_next_3
+       (``tests/faults/missing_d_clamp.patch``) the testbench alone passes,
+       and the test fails on the X at count_reg_3's D at the moment SLEEP_B
+       falls.
    * - **S7** A footer-gated region of two rows has no place for a footer
      - Minor
      - A region bounded by VPWR rails has the rails VPWR, VGND and VPWR if
