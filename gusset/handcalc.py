@@ -69,6 +69,52 @@ def extraction_variant(ext: str | Path) -> str:
     return rule_table.MAGIC_VARIANTS[match.group(1)]
 
 
+def split_switch(netlist: str, fingers: int, subckt: str = "gusset__slice_footer_x8") -> tuple[str, list[str]]:
+    """The extracted slice with a 0 V source between its virtual ground and each footer finger, and their names.
+
+    The slice's VSS is also its substrate, so the current of its true ground carries the substrate's share as
+    well as the switch's. The sources read the switch alone. A finger is a DEVICE whose gate is on SLEEP_B,
+    with one of its drain and source on VGND and the other on VSS, and the slice must hold one for each finger.
+    """
+    # Join continuation lines
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+
+    # Find the slice's subcircuit
+    starts = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", subckt.lower()]]
+    if len(starts) != 1:
+        raise HandError(f"the netlist holds {len(starts)} subcircuits {subckt}, not one")
+    bounds = [k for k in range(starts[0] + 1, len(lines)) if lines[k].lower().startswith((".ends", ".subckt"))]
+    end = bounds[0] if bounds else None
+    if end is None or not lines[end].lower().startswith(".ends"):
+        raise HandError(f"{subckt} has no .ends")
+
+    # Put a source on the VGND side of each finger
+    def net(name: str) -> str:
+        return name.split("__")[0]
+
+    sources = []
+    for k in range(starts[0] + 1, end):
+        words = lines[k].split()
+        if len(words) < 6 or not words[0].upper().startswith("X") or words[5] != DEVICE:
+            continue
+        drain, gate, source = words[1:4]
+        if net(gate) != "SLEEP_B" or sorted((net(drain), net(source))) != ["VGND", "VSS"]:
+            raise HandError(f"{subckt} has a {DEVICE} that is not a footer finger: {lines[k]}")
+        side = 1 if net(drain) == "VGND" else 3
+        name = f"Vswitch_{words[0]}"
+        node = f"switch_{words[0]}"
+        sources.append(name)
+        lines[k] = f"{name} {words[side]} {node} 0\n" + " ".join(words[:side] + [node] + words[side + 1:])
+    if len(sources) != fingers:
+        raise HandError(f"{subckt} has {len(sources)} footer fingers, not {fingers}")
+    return "\n".join(lines) + "\n", sources
+
+
 # Footer geometry
 
 @dataclasses.dataclass

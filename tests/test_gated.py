@@ -27,6 +27,12 @@ BOUNCE_CORNER = "ss_100C_1v60"
 BOUNCE_SPREAD = 0.3
 LEAK_BAND = (0.7, 1.4)
 
+# The ground current against the switch's own at ss, where the bench's comment gives a peak 3.0% lower and the
+# same mean. The split run must first give signoff's peak_ratio.
+SWITCH_PEAK_GAP = 0.035
+SWITCH_MEAN_GAP = 1e-3
+REPRODUCED = 1e-3
+
 
 def spec_limit(row: str, bound: str) -> float:
     with (ROOT / "signoff/gusset.limits.toml").open("rb") as handle:
@@ -163,3 +169,66 @@ def test_sleep_row_sees_the_virtual_ground_tied_to_true_ground(tmp_path):
     print(f"{corner_name}: sleep {found['sleep_na']:.5f} nA, on {found['on_na']:.3f} nA, tied {found['tied_na']:.3f} nA")
     print(f"  gating_ratio clean {found['clean_ratio']:.3g}, tied {found['tied_ratio']:.3g}, limit {SLEEP_LIMIT}")
     assert found["clean_ratio"] <= SLEEP_LIMIT < found["tied_ratio"]
+
+
+def test_peak_ratio_on_the_switch_s_own_current(tmp_path):
+    """peak_ratio of the ground current, as the bench reads it, against that of the footer's own current at ss.
+
+    The slice's VSS is also its substrate, so the bench's i(vvss) carries the substrate's current as well. This run
+    takes the extracted slice of the sign-off run, puts a 0 V source between VGND and each footer finger, and runs
+    the bench's rated workload on it: every chain clocked once per clock_period, SLEEP_B high.
+    """
+    corner_name = BOUNCE_CORNER
+    corner_entry = handcalc.corner(corner_name)
+    params = spice.corner_params(corner_entry)
+    stop = 2 * params["clock_period"] + 1e-9
+    netlist = signoff_file(RUN / "spec" / BENCH / corner_name / "cells.spice")
+    signoff_ratio = spice.signoff_value(signoff_file(VALUES), CONFIG, BENCH, "peak_ratio", corner_name)
+
+    # Split the footer's fingers out of the slice
+    split, sources = handcalc.split_switch(netlist.read_text(), footer_x8().fingers)
+    (tmp_path / "split.spice").write_text(split)
+    print(f"{corner_name}: {len(sources)} footer fingers on sources of their own, "
+          f"clock_period {params['clock_period']:g} s")
+
+    # Run the rated workload
+    chains = build_slice().chains
+    ports = " ".join([f"{name}{k}" for name in ("a", "z") for k in range(chains)])
+    switch = " + ".join(f"i(v.xslice.{source.lower()})" for source in sources)
+    lines = ["* gusset__slice_footer_x8 on the rated workload, with its footer fingers on sources of their own",
+             f".include {tmp_path / 'split.spice'}", "vvpwr vpwr 0 {vdd}", "vvss vss 0 0", "vsleep sleep_b 0 {vdd}"]
+    pulse = "PULSE(0 {vdd} 1n 100p 100p {clock_period-100p} {2*clock_period})"
+    lines += [f"va{k} a{k} 0 {pulse}" for k in range(chains)]
+    lines.append(f"xslice {ports} sleep_b vgnd vpwr vss gusset__slice_footer_x8")
+
+    # Solve with KLU, as sign-off does. Without it the same run took four times as long.
+    lines.append(".option klu")
+    lines += [".control", f"tran 20p {stop:g}",
+              f"meas tran gpeak max i(vvss) from=1n to={stop:g}",
+              f"meas tran gmean avg i(vvss) from=1n to={stop:g}",
+              f"let switch = {switch}",
+              f"meas tran speak max switch from=1n to={stop:g}",
+              f"meas tran smean avg switch from=1n to={stop:g}",
+              "let ground_peak_ma = 1e3 * gpeak", "let ground_mean_ua = 1e6 * gmean",
+              "let switch_peak_ma = 1e3 * speak", "let switch_mean_ua = 1e6 * smean",
+              "let ground_ratio = gpeak / gmean", "let switch_ratio = speak / smean",
+              "print ground_peak_ma ground_mean_ua switch_peak_ma switch_mean_ua ground_ratio switch_ratio",
+              ".endc", ".end", ""]
+    output = spice.run("\n".join(lines), tmp_path / "split", corner_entry["process"], corner_entry["temp"],
+                       params=params)
+    found = spice.figures(output, ["ground_peak_ma", "ground_mean_ua", "switch_peak_ma", "switch_mean_ua",
+                                   "ground_ratio", "switch_ratio"])
+    peak_gap = 1 - found["ground_peak_ma"] / found["switch_peak_ma"]
+    mean_gap = found["ground_mean_ua"] / found["switch_mean_ua"] - 1
+    low, high = spec_limit("footer_x8_peak_ratio", "min"), spec_limit("footer_x8_peak_ratio", "max")
+    print(f"  ground current: peak {found['ground_peak_ma']:.4f} mA, mean {found['ground_mean_ua']:.3f} uA, "
+          f"ratio {found['ground_ratio']:.3f} (signoff {signoff_ratio:.3f})")
+    print(f"  switch current: peak {found['switch_peak_ma']:.4f} mA, mean {found['switch_mean_ua']:.3f} uA, "
+          f"ratio {found['switch_ratio']:.3f}, limits {low:g} to {high:g}")
+    print(f"  the ground current's peak is {100 * peak_gap:.2f}% lower, its mean {100 * mean_gap:+.4f}%")
+
+    # Check that the run is the bench's, then the switch against the row and the ground current
+    assert abs(found["ground_ratio"] / signoff_ratio - 1) <= REPRODUCED
+    assert low <= found["switch_ratio"] <= high
+    assert abs(mean_gap) <= SWITCH_MEAN_GAP
+    assert 0 <= peak_gap <= SWITCH_PEAK_GAP

@@ -354,6 +354,52 @@ def test_garbled_extraction(tmp_path, lines, why):
         handcalc.extraction_variant(tmp_path / "absent.ext")
 
 
+# A made-up slice: one finger drawn each way round, an inverter's low-Vt nfet, and a wire
+SLICE = """* made-up slice
+.subckt gusset__slice_footer_x8 A0 Z0 SLEEP_B VGND VPWR VSS
+X0 VGND__label1xt0 SLEEP_B__label2xt0 VSS__label3xt0 VSS__label3xt1 sky130_fd_pr__nfet_01v8 w=4.59 l=0.18
+X1 VSS__label3xt2 SLEEP_B__label2xt1 VGND__label1xt1
++ VSS__label3xt3 sky130_fd_pr__nfet_01v8 w=4.59 l=0.18
+X2 Z0 A0 VGND__label1xt2 VSS__label3xt4 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+Rw0 VGND__label1xt0 VGND__label1xt1 1.5
+.ends gusset__slice_footer_x8
+.subckt gusset__footer_x8 SLEEP_B VGND VPWR VSS
+X0 VGND SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 w=4.59 l=0.18
+.ends gusset__footer_x8
+"""
+
+FINGER = "sky130_fd_pr__nfet_01v8 w=4.59 l=0.18"
+
+
+def test_switch_split_on_the_virtual_ground_side():
+    print("two fingers, one drawn each way round: a source on the VGND side of each, the rest as it was")
+    text, sources = handcalc.split_switch(SLICE, 2)
+    assert sources == ["Vswitch_X0", "Vswitch_X1"]
+    lines = text.splitlines()
+    assert "Vswitch_X0 VGND__label1xt0 switch_X0 0" in lines
+    assert "X0 switch_X0 SLEEP_B__label2xt0 VSS__label3xt0 VSS__label3xt1 " + FINGER in lines
+    assert "Vswitch_X1 VGND__label1xt1 switch_X1 0" in lines
+    assert "X1 VSS__label3xt2 SLEEP_B__label2xt1 switch_X1 VSS__label3xt3 " + FINGER in lines
+    assert "X2 Z0 A0 VGND__label1xt2 VSS__label3xt4 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35" in lines
+    assert "X0 VGND SLEEP_B VSS VSS " + FINGER in lines
+
+
+@pytest.mark.parametrize("netlist, fingers, why", [
+    (SLICE, 3, "2 footer fingers, not 3"),
+    (SLICE, 1, "2 footer fingers, not 1"),
+    (SLICE.replace("SLEEP_B__label2xt1", "A0"), 2, "not a footer finger"),
+    (SLICE.replace("VGND__label1xt0 SLEEP", "VSS__label3xt9 SLEEP"), 2, "not a footer finger"),
+    (SLICE.replace("gusset__slice_footer_x8", "gusset__slice_other"), 2, "0 subcircuits"),
+    (SLICE + SLICE, 2, "2 subcircuits"),
+    (SLICE.replace(".ends gusset__slice_footer_x8\n", ""), 2, "no .ends"),
+    ("", 2, "0 subcircuits"),
+])
+def test_switch_split_refuses(netlist, fingers, why):
+    print(f"refusing: {why}")
+    with pytest.raises(HandError, match=why):
+        handcalc.split_switch(netlist, fingers)
+
+
 # Device runs
 
 def test_channel_of_x4_is_twice_x8(tmp_path):
