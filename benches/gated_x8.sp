@@ -124,6 +124,9 @@ end
 alter vpa pulse = [ 0 0 1n 100p 100p $width $cycle ]
 tran 20p $stop
 meas tran vgnd_max max v(vgnd) from=1n to=$stop
+* Read the switch's current as i(vvss), which also carries the substrate's current, since the slice's VSS is
+* its substrate. With each finger's drain current split out on the same extracted slice at ss_100C_1v60,
+* i(vvss) peaks 3.0% below the switch at the same mean, so peak_ratio reads 11.49 where the switch gives 11.84.
 meas tran ground_peak max i(vvss) from=1n to=$stop
 meas tran ground_mean avg i(vvss) from=1n to=$stop
 let bounce_mv = 1000 * vgnd_max

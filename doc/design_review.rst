@@ -364,13 +364,13 @@ findings.
        extracted chains spread their current further than the plan's
        schematic model did.
      - The slower chains at ss spread their current over a 10 ns period.
-       Finding G3 below gives each corner its own clock period, 16 ns at ss,
-       and the bench runs every chain at it. The clock edge stays 100 ps.
+       Finding G3 below gives each corner its own clock period, now 17 ns at
+       ss, and the bench runs every chain at it. The clock edge stays 100 ps.
        The sizing study must rate the footer by its peak current as well,
        which does not rest on this ratio.
      - The footer_x8_peak_ratio row of ``signoff run signoff/gusset.toml``
-       read 10.82 at ss_100C_1v60, within 10 to 12, and its row in
-       ``signoff/pending`` is gone.
+       read 10.82 at ss_100C_1v60 with the earlier 16 ns period, within 10
+       to 12, and its row in ``signoff/pending`` is gone.
    * - **F2** A tap's nwell beside a switch
      - Serious
      - tap_vgnd drew its nwell only 0.035 um past its sides. Beside a switch,
@@ -517,15 +517,16 @@ are not built yet, and their last column names the open item in
        average ground current at ss_100C_1v60, short of the rule's ten,
        because the slower chains spread their current.
      - Each corner of the specification carries a clock_period parameter,
-       16 ns at ss and 10 ns at the others. ``benches/gated_x8.sp`` reads it
-       with ``.csparam`` and runs every chain and every window at it.
+       now 17 ns at ss and 10 ns at the others. ``benches/gated_x8.sp``
+       reads it with ``.csparam`` and runs every chain and every window at
+       it.
        ``gusset.spice.check_corner`` refuses a garbled parameter, and
        ``gusset.spice.corner_params`` passes the corner's parameters to the
        project's own runs.
      - The footer_x8_peak_ratio row of ``signoff run signoff/gusset.toml``
-       read 10.82 at ss_100C_1v60, within 10 to 12.
-       ``tests/test_slices.py`` checks that every chain source and every
-       pulse that the bench sets moves once per clock_period, and
+       read 10.82 at ss_100C_1v60 with the earlier 16 ns period, within 10
+       to 12. ``tests/test_slices.py`` checks that every chain source and
+       every pulse that the bench sets moves once per clock_period, and
        ``tests/test_handcalc.py`` checks the parameters of three corners and
        refuses five garbled ones.
    * - **G4** Bounce binds at fast and hot

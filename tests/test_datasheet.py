@@ -31,7 +31,7 @@ footer_x8_bounce,tt_025C_1v80,32.82246,mV,layout
 footer_x8_bounce,ss_100C_1v60,25.27771,mV,layout
 footer_x8_bounce,ff_n40C_1v95,40.18499,mV,layout
 footer_x8_bounce,ff_100C_1v95,46.26625,mV,layout
-footer_x8_peak_ratio,ss_100C_1v60,10.818728362,,layout
+footer_x8_peak_ratio,ss_100C_1v60,11.488041045,,layout
 footer_x8_rated_cells,tt_025C_1v80,208.0,,layout
 footer_x8_rated_cells,ss_100C_1v60,208.0,,layout
 footer_x8_rated_cells,ff_n40C_1v95,208.0,,layout
@@ -40,17 +40,17 @@ footer_x8_wake,tt_025C_1v80,0.092497,ns,layout
 footer_x8_wake,ss_100C_1v60,0.107139,ns,layout
 footer_x8_wake,ff_n40C_1v95,0.081475,ns,layout
 footer_x8_wake,ff_100C_1v95,0.130316,ns,layout
-footer_x8_sleep_leak,tt_025C_1v80,3.8462734834e-05,,layout
-footer_x8_sleep_leak,ss_100C_1v60,0.0011675251215,,layout
-footer_x8_sleep_leak,ff_n40C_1v95,8.2578541522e-06,,layout
+footer_x8_sleep_leak,tt_025C_1v80,3.8456003629e-05,,layout
+footer_x8_sleep_leak,ss_100C_1v60,0.0011675235938,,layout
+footer_x8_sleep_leak,ff_n40C_1v95,8.2464671953e-06,,layout
 footer_x8_sleep_leak,ff_100C_1v95,2.6877699352e-05,,layout
-footer_x8_kit_leak,tt_025C_1v80,0.059088655238,,layout
-footer_x8_kit_leak,ss_100C_1v60,1.2312074379,,layout
-footer_x8_kit_leak,ff_n40C_1v95,0.0016657957586,,layout
+footer_x8_kit_leak,tt_025C_1v80,0.059078314375,,layout
+footer_x8_kit_leak,ss_100C_1v60,1.2312058269,,layout
+footer_x8_kit_leak,ff_n40C_1v95,0.0016634987522,,layout
 footer_x8_kit_leak,ff_100C_1v95,0.062299130278,,layout
-footer_x8_inrush,tt_025C_1v80,4.276189,mA,layout
+footer_x8_inrush,tt_025C_1v80,4.276187,mA,layout
 footer_x8_inrush,ss_100C_1v60,2.701732,mA,layout
-footer_x8_inrush,ff_n40C_1v95,6.46723,mA,layout
+footer_x8_inrush,ff_n40C_1v95,6.467227,mA,layout
 footer_x8_inrush,ff_100C_1v95,5.661873,mA,layout
 clamp_float,tt_025C_1v80,0.0038754138787,nA,layout
 clamp_float,ss_100C_1v60,0.0093309318605,nA,layout
@@ -62,9 +62,9 @@ clamp_level,ff_n40C_1v95,2.2939150787e-07,%,layout
 clamp_level,ff_100C_1v95,1.3578678336e-05,%,layout
 """
 WORST = {
-    "footer_x8_bounce": 46.26625, "footer_x8_peak_ratio": 10.818728362, "footer_x8_rated_cells": 192.0,
-    "footer_x8_wake": 0.130316, "footer_x8_sleep_leak": 0.0011675251215, "footer_x8_kit_leak": 1.2312074379,
-    "footer_x8_inrush": 6.46723, "clamp_float": 0.28002662689, "clamp_level": 1.3578678336e-05,
+    "footer_x8_bounce": 46.26625, "footer_x8_peak_ratio": 11.488041045, "footer_x8_rated_cells": 192.0,
+    "footer_x8_wake": 0.130316, "footer_x8_sleep_leak": 0.0011675235938, "footer_x8_kit_leak": 1.2312058269,
+    "footer_x8_inrush": 6.467227, "clamp_float": 0.28002662689, "clamp_level": 1.3578678336e-05,
 }
 AREAS = {
     "gusset__inv_1": 5.0048, "gusset__nand2_1": 6.256, "gusset__tap_vgnd": 1.2512, "gusset__clamp0_1": 11.2608,
@@ -352,8 +352,8 @@ def test_write_datasheets(stand_in, tmp_path):
     assert rows(switch, "Area") == [["Area (um2)", "35.03"]]
     bench = {row[1]: row[2:] for row in rows(switch, "Bench figures")}
     assert bench["``gated_x8.bounce_mv``"] == ["32.82", "25.28", "40.18", "46.27"]
-    assert bench["``gated_x8.peak_ratio``"] == ["not judged", "10.82", "not judged", "not judged"]
-    assert bench["``gated_x8.gating_ratio``"] == ["3.846e-05", "0.001168", "8.258e-06", "2.688e-05"]
+    assert bench["``gated_x8.peak_ratio``"] == ["not judged", "11.49", "not judged", "not judged"]
+    assert bench["``gated_x8.gating_ratio``"] == ["3.846e-05", "0.001168", "8.246e-06", "2.688e-05"]
     assert rows(switch, "Leakage") == [[corner, "1.52"] for corner in CORNERS]
     assert "no delay tables and no plot" in switch
 

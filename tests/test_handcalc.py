@@ -286,7 +286,7 @@ def test_corner_of_the_limits_file():
     assert (entry["process"], entry["vdd"], entry["temp"], entry.get("res")) == ("ss", 1.6, 100, "high")
 
 
-@pytest.mark.parametrize("name, period", [("ss_100C_1v60", 16e-9), ("tt_025C_1v80", 10e-9), ("ff_100C_1v95", 10e-9)])
+@pytest.mark.parametrize("name, period", [("ss_100C_1v60", 17e-9), ("tt_025C_1v80", 10e-9), ("ff_100C_1v95", 10e-9)])
 def test_corner_parameters_reach_a_run(name, period):
     entry = handcalc.corner(name)
     params = spice.corner_params(entry)

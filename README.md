@@ -85,15 +85,15 @@ Every source and drain stripe is strapped on met1 with mcons along its length. T
 
 `gusset/slices.py` builds gusset__slice_footer_x8, the footer's rated block as a real row pair. footer_x8 stands in the middle, 12 chains of 16 inv_1 share the four quarters around it, and a tap_vgnd column stands at both ends of each quarter and after every 6 inv_1. Each stage drives the next over met1, and a met2 strap along the middle rail joins every tap column's VNB to the footer's VSS. The slice is 191.36 by 5.44 um. Sign-off lists it as a block with a schematic that the generator writes from the circuit (`cells/gusset__slice_footer_x8.cdl`) and extracts it flat with wire resistance, as it does the footer. Its Verilog model passes each chain's input to its output while SLEEP_B is high, and sign-off's logic check drives the slice through five input vectors with SLEEP_B high and the virtual ground left to the footer.
 
-`benches/gated_x8.sp` runs the slice with every chain started by one clock edge of 100 ps and every cell toggling once per clock period. The period is the corner's clock_period parameter in the specification, 16 ns at ss_100C_1v60 and 10 ns at the other corners, so that the slower chains at ss still peak at ten times their average current. The bench reads it through `.csparam`, and each run holds two periods. It reads the virtual ground at the far end of the lower rail, where the rise is highest. It then tries one chain more on the same rail to give the rated count. Where the block itself exceeds 50 mV, it holds chains idle instead, from the count that a bounce in proportion to the chains would allow, until it finds the largest count that holds. The wake run starts from the operating point with the switch off. It counts the whole run as the wake time unless the virtual ground starts at its sleep level and ends below a tenth of the supply. The sleep figures are operating points with SLEEP_B low, averaged over both input states. The kit's figure comes from one sky130_fd_sc_hd__inv_1 in each input state on true rails in the same deck, scaled to the slice's 192 cells, because ngspice drops an instance multiplier inside the kit's device subcircuits, and 448 idle copies doubled the time of every transient on the earlier slice of 224 cells. The deck also measures footer_x8 alone, switched on with 50 mV across it and switched off with the full supply across it.
+`benches/gated_x8.sp` runs the slice with every chain started by one clock edge of 100 ps and every cell toggling once per clock period. The period is the corner's clock_period parameter in the specification, 17 ns at ss_100C_1v60 and 10 ns at the other corners, so that the slower chains at ss still peak at ten times their average current. The bench reads it through `.csparam`, and each run holds two periods. It reads the virtual ground at the far end of the lower rail, where the rise is highest. It then tries one chain more on the same rail to give the rated count. Where the block itself exceeds 50 mV, it holds chains idle instead, from the count that a bounce in proportion to the chains would allow, until it finds the largest count that holds. The wake run starts from the operating point with the switch off. It counts the whole run as the wake time unless the virtual ground starts at its sleep level and ends below a tenth of the supply. The sleep figures are operating points with SLEEP_B low, averaged over both input states. The kit's figure comes from one sky130_fd_sc_hd__inv_1 in each input state on true rails in the same deck, scaled to the slice's 192 cells, because ngspice drops an instance multiplier inside the kit's device subcircuits, and 448 idle copies doubled the time of every transient on the earlier slice of 224 cells. The deck also measures footer_x8 alone, switched on with 50 mV across it and switched off with the full supply across it.
 
-The table gives the figures of `signoff run signoff/gusset.toml` on the extracted slice. The peak ratio is judged at ss only. Its values at the other corners, the bounce with a 13th chain and the figures of footer_x8 alone come from the bench's run logs of the same run.
+The table gives the figures of `signoff run signoff/gusset.toml` on the extracted slice. The peak ratio is judged at ss only. Its values at the other corners, the bounce with a 13th chain and the figures of footer_x8 alone come from the bench's run logs of the same run. The bench takes the peak ratio from the current of the true ground source. The slice's VSS is also its substrate, so that current carries the substrate's share as well as the switch's. `tests/test_gated.py` puts a 0 V source between VGND and each footer finger of the same run's extracted slice and runs the same workload at ss_100C_1v60. There the ground current has the same mean as the switch's own and a peak 3.0% lower, so the switch's ratio is 11.84 against the table's 11.49, and the test holds it to the row's limits. The same split of the other corners' decks, run once outside the tests, gave a ground peak 3.0% lower at tt_025C_1v80, 1.5% at ff_n40C_1v95 and 0.8% at ff_100C_1v95.
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | ff_100C_1v95 | Limit |
 |---|---|---|---|---|---|
 | Bounce of the virtual ground, 12 chains (mV) | 32.82 | 25.28 | 40.18 | 46.27 | at most 50 |
 | Bounce with a 13th chain (mV) | 36.81 | 27.51 | 44.01 | 51.74 | |
-| Peak over average ground current | 10.74 | 10.82 | 15.76 | 7.78 | 10 to 12 at ss |
+| Peak over average ground current | 10.74 | 11.49 | 15.76 | 7.78 | 10 to 12 at ss |
 | Rated inv_1 cells | at least 208 | at least 208 | at least 208 | 192 | at least 32 |
 | Wake time (ns) | 0.092 | 0.107 | 0.081 | 0.130 | at most 5 |
 | In-rush current (mA) | 4.28 | 2.70 | 6.47 | 5.66 | at most 20 |
