@@ -32,6 +32,7 @@ LEAK_BAND = (0.7, 1.4)
 SWITCH_PEAK_GAP = 0.035
 SWITCH_MEAN_GAP = 1e-3
 REPRODUCED = 1e-3
+INRUSH_GAP = 0.1
 
 
 def spec_limit(row: str, bound: str) -> float:
@@ -232,3 +233,46 @@ def test_peak_ratio_on_the_switch_s_own_current(tmp_path):
     assert low <= found["switch_ratio"] <= high
     assert abs(mean_gap) <= SWITCH_MEAN_GAP
     assert 0 <= peak_gap <= SWITCH_PEAK_GAP
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "inrush_ma reads i(vvss), which is the switch's current less what the substrate draws from VSS while the "
+    "n+ junctions on the virtual ground, the footer's drains among them, discharge on waking; the bench's figure "
+    "lies 29% to 48% below the switch's own peak over the corners of the sign-off run (tt: 4.28 against 7.12 mA)"))
+def test_inrush_on_the_switch_s_own_current(tmp_path):
+    """inrush_ma of the bench against the peak of the footer's own current on waking, at tt."""
+    corner_name = "tt_025C_1v80"
+    corner_entry = handcalc.corner(corner_name)
+    params = spice.corner_params(corner_entry)
+    netlist = signoff_file(RUN / "spec" / BENCH / corner_name / "cells.spice")
+    measured = bench_figure(corner_name, "inrush_ma")
+
+    # Split the footer's fingers out of the slice
+    split, sources = handcalc.split_switch(netlist.read_text(), footer_x8().fingers)
+    (tmp_path / "split.spice").write_text(split)
+    print(f"{corner_name}: {len(sources)} footer fingers on sources of their own")
+
+    # Wake from the switch-off operating point, inputs low, as the bench does
+    chains = build_slice().chains
+    ports = " ".join([f"{name}{k}" for name in ("a", "z") for k in range(chains)])
+    switch = " + ".join(f"i(v.xslice.{source.lower()})" for source in sources)
+    lines = ["* gusset__slice_footer_x8 waking, with its footer fingers on sources of their own",
+             f".include {tmp_path / 'split.spice'}", "vvpwr vpwr 0 {vdd}", "vvss vss 0 0",
+             "vsleep sleep_b 0 PULSE(0 {vdd} 1n 100p 100p 1 2)"]
+    lines += [f"va{k} a{k} 0 0" for k in range(chains)]
+    lines.append(f"xslice {ports} sleep_b vgnd vpwr vss gusset__slice_footer_x8")
+    lines += [".option klu", ".control", "tran 10p 6n",
+              "meas tran gpeak max i(vvss) from=1n to=6n",
+              f"let switch = {switch}",
+              "meas tran speak max switch from=1n to=6n",
+              "let ground_peak_ma = 1e3 * gpeak", "let switch_peak_ma = 1e3 * speak",
+              "print ground_peak_ma switch_peak_ma", ".endc", ".end", ""]
+    output = spice.run("\n".join(lines), tmp_path / "wake", corner_entry["process"], corner_entry["temp"],
+                       params=params)
+    found = spice.figures(output, ["ground_peak_ma", "switch_peak_ma"])
+    print(f"  ground current peak {found['ground_peak_ma']:.3f} mA (signoff inrush_ma {measured:.3f}), "
+          f"switch current peak {found['switch_peak_ma']:.3f} mA")
+
+    # Check that the run is the bench's, then the bench's figure against the switch
+    assert abs(found["ground_peak_ma"] / measured - 1) <= 0.02
+    assert abs(measured / found["switch_peak_ma"] - 1) <= INRUSH_GAP

@@ -89,6 +89,8 @@ Every source and drain stripe is strapped on met1 with mcons along its length. T
 
 The table gives the figures of `signoff run signoff/gusset.toml` on the extracted slice. The peak ratio is judged at ss only. Its values at the other corners, the bounce with a 13th chain and the figures of footer_x8 alone come from the bench's run logs of the same run. The bench takes the peak ratio from the current of the true ground source. The slice's VSS is also its substrate, so that current carries the substrate's share as well as the switch's. `tests/test_gated.py` puts a 0 V source between VGND and each footer finger of the same run's extracted slice and runs the same workload at ss_100C_1v60. There the ground current has the same mean as the switch's own and a peak 3.0% lower, so the switch's ratio is 11.84 against the table's 11.49, and the test holds it to the row's limits. The same split of the other corners' decks, run once outside the tests, gave a ground peak 3.0% lower at tt_025C_1v80, 1.5% at ff_n40C_1v95 and 0.8% at ff_100C_1v95.
 
+The in-rush figure comes from the same ground current, and on waking it reads well below the switch's own peak, because the substrate draws current from VSS while the n+ junctions on the virtual ground discharge. At tt_025C_1v80 the split slice gives 7.12 mA through the footer's fingers against the table's 4.28 mA, and the split of the other corners gave 5.17, 9.11 and 7.98 mA against 2.70, 6.47 and 5.66 mA. All of them stay under the row's 20 mA, but the bench does not yet read the row's figure, and `tests/test_gated.py` holds that case at tt as a strict xfail.
+
 | Figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | ff_100C_1v95 | Limit |
 |---|---|---|---|---|---|
 | Bounce of the virtual ground, 12 chains (mV) | 32.82 | 25.28 | 40.18 | 46.27 | at most 50 |
