@@ -681,3 +681,72 @@ will cover them.
        LVS. ``tests/test_floorplan.py`` reads the routed DEF and checks that
        the region is four rows high and that every footer stands on its
        second row, unflipped.
+
+Findings of the core cells and header review
+--------------------------------------------
+
+The plan for the core logic cells, footer_x16, header_x8 with tap_vpwr and the
+counter's header region was read again after the routed counter landed, and
+six findings came out of it. H2 changed the specification and is covered
+now. The others concern cells and regions that are not built yet, and their
+last column names the open item in ``signoff/pending`` that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 28 26 24
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - **H1** footer_x16 rates 1.67 times footer_x8, not twice
+     - Serious
+     - A slice twice as long doubles both the rail's length and the current
+       on each part of it, so the far end of the rail takes four times
+       footer_x8's share of the bounce.
+     - The footer_x16 slice holds its own rated block, and a rating holds
+       for its slice's rail length.
+     - ``library:footer_x16`` and ``gusset:spec:footer_x16_*``
+   * - **H2** A correct header fails the peak-ratio row
+     - Serious
+     - The row took the peak over the average of the ground current, while a
+       header carries the supply current, and at 16 ns a header sat on the
+       row's lower limit of 10.
+     - The locked rows now read the current through the switch, and the
+       clock_period at ss_100C_1v60 is 17 ns. The peak and the bounce do not
+       depend on the period.
+     - The footer_x8_peak_ratio row of ``signoff run signoff/gusset.toml``,
+       11.49 at ss on the ground current. ``tests/test_gated.py`` splits
+       the footer's fingers out of the same run's extracted slice and holds
+       the switch's own ratio, 11.84, to the row's limits. The same split
+       shows the in-rush figure reading the ground current 40% below the
+       switch's own at tt, a strict xfail there.
+   * - **H3** The counter's netlist checks refuse a buffered SLEEP
+     - Minor
+     - The clamp check refuses a clamp whose SLEEP pin is not on the SLEEP
+       port, so a buf_2 on that net fails a correct block.
+     - The checks accept a buf_2 between a control port and the pins that it
+       drives.
+     - ``library:buf_2``
+   * - **H4** The header binds cold, and its half-finger fault rests on the
+       rating's margin
+     - Minor
+     - With its fingers confined to the nwell band, header_x8 rates about
+       one chain at ff_n40C_1v95, where half its fingers give exactly the
+       droop of two chains.
+     - The header carries its fingers into the outer halves of the cell.
+     - ``library:header_x8``
+   * - **H5** Tap straps collide in the header region
+     - Minor
+     - A VSS strap down the whole tap column would land on tap_vpwr's met2
+       VPB pin in the header rows.
+     - The VSS strap breaks over the header region, where a VDD strap takes
+       its place.
+     - ``library:tap_vpwr``
+   * - **H6** One header can't carry the terminal-count detector's edge
+     - Minor
+     - Four nand2_1 rise together on the 0xFF to 0x00 edge, which droops
+       about 50 mV on three header_x8 at schematic level.
+     - The counter plans three headers, and its bounce bench sets the count.
+     - ``block:counter``
