@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from planting import planted
 
 from gusset import netlist
 from gusset.netlist import GUSSET_LOGIC, KIT_LOGIC, NetlistError
@@ -56,16 +57,6 @@ def synthesised(tmp_path_factory):
     if finished.returncode != 0:
         pytest.fail(f"yosys exited with {finished.returncode}: {finished.stderr.strip()}")
     return {"gusset": folder / "counter.v", "kit": folder / "counter_kit.v", "printed": finished.stdout}
-
-
-def planted(source, patch, folder):
-    """A copy of a file with a fault patch applied."""
-    copy = folder / source.name
-    shutil.copyfile(source, copy)
-    finished = run(["patch", "--no-backup-if-mismatch", "-s", copy, "-i", patch], folder)
-    if finished.returncode != 0:
-        pytest.fail(f"{patch.name} does not apply to {source}: {finished.stdout.strip()} {finished.stderr.strip()}")
-    return copy
 
 
 def simulate(sources, folder):

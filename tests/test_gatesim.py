@@ -1,7 +1,6 @@
 """Counter power-aware gate-level test"""
 
 import dataclasses
-import functools
 import json
 import os
 import re
@@ -11,12 +10,13 @@ import sys
 from pathlib import Path
 
 import pytest
+from planting import planted
 
-from gusset import netlist
+from gusset import floorcheck, netlist
+from gusset.block import BlockError
 from gusset.cells import CELLS, FOOTER_WAKE_NS
 from gusset.netlist import NetlistError
 from gusset.views import datasheet, verilog
-from gusset.views.lef import read_lef
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -32,7 +32,6 @@ FOOTER_MODEL = ROOT / "verilog" / "gusset__footer_x8.v"
 SLEEP_B_FAULT = FAULTS / "footer_sleep_b_on_sleep.patch"
 CLAMP_FAULT = FAULTS / "missing_d_clamp.patch"
 KIT = Path(os.environ.get("PDK_ROOT", "nokit")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
-KIT_LEF = KIT / "lef" / "sky130_fd_sc_hd.lef"
 KIT_MODELS = [KIT / "verilog" / "primitives.v", KIT / "verilog" / "sky130_fd_sc_hd.v"]
 DEFINES = ["-DFUNCTIONAL", "-DUSE_POWER_PINS", "-DUNIT_DELAY=#1"]
 
@@ -99,11 +98,13 @@ def wake_ps():
 
 # Always-on inputs
 
-@functools.cache
 def abstracts():
-    """The pins of the kit's cells and the library's, by cell name, from their LEF."""
-    files = [need(KIT_LEF, "the kit"), *(need(ROOT / "lef" / f"{name}.lef", "make views") for name in CELLS)]
-    return {abstract.name: abstract for path in files for abstract in read_lef(path.read_text())}
+    """The pins of the kit's cells and the library's, by cell name, from the LEF that the floorplan checks read."""
+    try:
+        technology, cells = floorcheck.default_lefs()
+        return floorcheck.read_library(technology, tuple(cells))[1]
+    except BlockError as error:
+        pytest.fail(str(error))
 
 
 def always_on_inputs(design, cells):
@@ -199,16 +200,6 @@ def simulate(path, folder, extra=(), plusargs=()):
     run_ = Run(verdicts[0] == "PASS", int(counts[0]), unknowns, output)
     print(f"  testbench {verdicts[0]}, {run_.unknowns} unknowns")
     return run_
-
-
-def planted(source, patch, folder):
-    """A copy of a file with a fault patch applied."""
-    copy = folder / source.name
-    shutil.copyfile(source, copy)
-    finished = run(["patch", "--no-backup-if-mismatch", "-s", copy, "-i", patch], folder)
-    if finished.returncode != 0:
-        pytest.fail(f"{patch.name} does not apply to {source}: {finished.stdout.strip()} {finished.stderr.strip()}")
-    return copy
 
 
 @pytest.fixture(scope="module")
