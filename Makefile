@@ -26,9 +26,9 @@ COUNTER_GDS = $(KIT_CELLS)/gds/sky130_fd_sc_hd.gds $(filter-out %slice_footer_x8
 OPENROAD := openroad -exit -no_init
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all library cells views datasheets synth counter counter-picture counter-waves test clean
+.PHONY: all library cells views datasheets synth counter counter-kit counter-timing counter-picture counter-waves test clean
 
-all: library counter
+all: library counter counter-timing
 
 # Set up the package in its own environment
 $(BIN)/python: pyproject.toml
@@ -94,6 +94,27 @@ build/block/counter.gds: block/counter/stream.py build/block/counter.def $(CELLS
 	$(KLAYOUT_PYTHON) $< --def build/block/counter.def --out $@ --lef $(COUNTER_LEF) --gds $(COUNTER_GDS) \
 		> $(COUNTER)/stream.log 2>&1 || { tail -20 $(COUNTER)/stream.log; exit 1; }
 	grep '^stream:' $(COUNTER)/stream.log
+
+# Place and route the same logic on the kit's inv_1 and nand2_1 in plain rows, for comparing timing
+COUNTER_KIT := build/block/counter_kit
+counter-kit: build/block/counter_kit.odb
+
+build/block/counter_kit.odb build/block/counter_kit.def &: block/counter_kit/flow.tcl $(COUNTER)/counter_kit.v \
+		$(COUNTER_SCRIPTS) $(COUNTER_LEF) $(FLOW_HOME)/platforms/sky130hd/make_tracks.tcl
+	mkdir -p $(COUNTER_KIT)
+	$(OPENROAD) $< > $(COUNTER_KIT)/flow.log 2>&1 || { tail -20 $(COUNTER_KIT)/flow.log; exit 1; }
+	grep '^counter_kit:' $(COUNTER_KIT)/flow.log
+
+# Extract each routed counter with OpenRCX and time it with OpenSTA at tt and ss
+TIMING_SOURCES := block/counter/timing.tcl $(COUNTER_SCRIPTS) lib/gusset__tt_025C_1v80.lib lib/gusset__ss_100C_1v60.lib \
+	$(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(KIT_CELLS)/lib/sky130_fd_sc_hd__ss_100C_1v60.lib \
+	$(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
+counter-timing: $(COUNTER)/timing.txt $(COUNTER_KIT)/timing.txt
+
+build/block/%/timing.txt: build/block/%.odb $(TIMING_SOURCES)
+	TIMING_DB=$< TIMING_DIR=$(@D) $(OPENROAD) block/counter/timing.tcl > $(@D)/timing.log 2>&1 \
+		|| { tail -20 $(@D)/timing.log; exit 1; }
+	grep '^timing:' $(@D)/timing.log
 
 # Draw the routed counter for its guide
 counter-picture: build/block/counter.gds
