@@ -566,6 +566,192 @@ The table gives what the command above printed for the routed counter.
    * - Taps that reach VSS
      - 16 of 16
 
+Timing
+------
+
+``make counter-timing`` gives the least clock period of the routed counter
+at tt_025C_1v80 and ss_100C_1v60, beside that of the same logic on the kit's
+cells. The period covers the register-to-register paths. Each starts at the
+rising edge on the clk port, passes clock_buffer to the CLK pin of a
+count_reg, and runs from its Q output through the next-state logic and a
+clamp to the D input of a count_reg, where that flip-flop's setup time
+applies. The I/O paths are not constrained. The figures leave out the paths
+from reset_n and enable and the paths to count and tc, so they do not say
+how early enable must settle before a clock edge or when tc is valid after
+one.
+
+You run it with::
+
+   make counter-timing
+
+It builds the routed counter and the kit-cell counter first if they are
+not built, and then times both blocks. With two cores (``taskset -c 0,1``)
+on this machine the whole target took 18 s from a routed counter. To time one routed
+database, run the script with the database and an output folder::
+
+   TIMING_DB=build/block/counter_kit.odb TIMING_DIR=build/block/counter_kit \
+      openroad -exit -no_init block/counter/timing.tcl
+
+Without the two variables the script times ``build/block/counter.odb`` into
+``build/block/counter/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 14 28 18
+
+   * - Block
+     - Corner
+     - Least clock period (ns)
+     - Worst path
+     - Arrival at D (ns)
+   * - Counter
+     - tt_025C_1v80
+     - 3.079
+     - count_reg_0/Q to count_reg_7/D
+     - 3.144
+   * - Counter
+     - ss_100C_1v60
+     - 5.204
+     - count_reg_0/Q to count_reg_7/D
+     - 5.242
+   * - Kit-cell counter
+     - tt_025C_1v80
+     - 1.842
+     - count_reg_0/Q to count_reg_7/D
+     - 1.940
+   * - Kit-cell counter
+     - ss_100C_1v60
+     - 3.743
+     - count_reg_0/Q to count_reg_7/D
+     - 3.767
+
+The figures are those that ``make counter-timing`` wrote to
+``build/block/counter/timing.txt`` and
+``build/block/counter_kit/timing.txt``. The arrival is the time from the
+clock edge at the clk port to the data at the endpoint's D pin, and it holds
+clock_buffer's delay. At both corners the worst path of both blocks is the
+carry chain from bit 0 to bit 7, through the same instances. In
+``timing.rpt`` each of gusset's low-Vt inv_1 and nand2_1 on that path is
+slower than the kit's cell in its place, at both corners, so the gusset
+counter needs the longer period.
+
+Kit-cell counter
+~~~~~~~~~~~~~~~~
+
+``make counter-kit`` places and routes ``build/block/counter/counter_kit.v``
+with ``block/counter_kit/flow.tcl`` into ``build/block/counter_kit.odb`` and
+``counter_kit.def``. The block is a comparison only, and it has no GDS and
+no sign-off. The script reads the libraries through
+``block/counter/common.tcl`` and makes plain unithd rows sized for 50%
+utilisation, with no gated region, so every cell stands on true rails.
+OpenROAD's ``tapcell`` places the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 with
+a distance of 14 um, as the kit's platform does. The taps form a
+checkerboard. The bottom and top rows hold a tap every 13.8 um, and each row
+between them holds one every 27.6 um, set 13.8 um along from the taps of the
+rows above and below. A row shares its n-well with the row across its VPWR
+rail and its substrate with the row across its ground rail, so the taps of
+both serve it. pdngen draws met1 followpins and met4 straps. Global and
+detailed placement place the cells, the router routes them on met1 to met4
+and the script stops if any violation is left, and the kit's fill fills the
+rows. The script prints the core and the tap count to
+``build/block/counter_kit/flow.log``, which for this build gave a core of
+52.90 by 16.32 um in six rows with 12 taps.
+
+Extraction and constraints
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``block/counter/timing.tcl`` runs in OpenROAD. It extracts the routed nets
+with OpenRCX from ``$FLOW_HOME/platforms/sky130hd/rcx_patterns.rules`` and
+writes them as SPEF. That file is the only OpenRCX rules file that the
+kit's platform gives, and it holds one process corner. The script uses it at
+both corners, so the ss figures have the same wire resistance and
+capacitance as those at tt.
+
+OpenSTA then reads one pair of Liberty files for each corner and the same
+SPEF for both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - Kit Liberty
+     - gusset Liberty
+   * - tt_025C_1v80
+     - sky130_fd_sc_hd__tt_025C_1v80.lib
+     - lib/gusset__tt_025C_1v80.lib
+   * - ss_100C_1v60
+     - sky130_fd_sc_hd__ss_100C_1v60.lib
+     - lib/gusset__ss_100C_1v60.lib
+
+The kit's files are those under
+``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib``. The clock is a 10 ns
+clock on the clk port, propagated through clock_buffer. The script sets no
+input transition, so the clk port switches in zero time. SLEEP is held low
+with ``set_case_analysis``, so the block is awake and the clamps pass their A
+input. SLEEP_B drives only the footers, which have no timing arc.
+
+The least period at a corner is the 10 ns period less the worst setup slack
+of the register-to-register paths there, and so it does not depend on the
+10 ns. The script compares the slower corner's period with OpenSTA's own
+least period of the clock, and stops if they differ by more than 1 ps. It
+also stops unless every driver has its parasitics. The one driver that it
+lets through without them is an input port that drives no pin, such as
+SLEEP_B in the kit-cell counter.
+
+gusset's Liberty holds the gated cells on ideal rails, and OpenSTA does not
+see VGND_GATED. The figures therefore leave out the footers' resistance and
+the bounce of the virtual ground.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - File
+     - Contents
+   * - timing.txt
+     - The figures, one name and value a line, after a first line that says
+       what generated them
+   * - timing.rpt
+     - The worst path at each corner, as ``report_checks`` prints it with the
+       clock expanded
+   * - counter.spef, counter_kit.spef
+     - The extracted parasitics
+   * - timing.log
+     - OpenROAD's whole output
+
+The files lie in ``build/block/counter/`` for the counter and in
+``build/block/counter_kit/`` for the kit-cell counter, which also holds
+``flow.log`` from its place and route.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - period_ns_tt, period_ns_ss
+     - Least clock period in ns
+   * - arrival_ns_tt, arrival_ns_ss
+     - Arrival of the worst path's data at its D pin, in ns from the clock
+       edge at the clk port
+   * - startpoint_tt, startpoint_ss
+     - The Q pin that launches the worst path
+   * - endpoint_tt, endpoint_ss
+     - The D pin that ends it
+
+``gusset.timing.read`` reads a timing file. It fails on a missing file, a
+first line that does not say what generated the file, a line that is not a
+known name and one value, a figure given twice or missing, a pin that is
+not an instance and a pin name, and a time that is not positive.
+``tests/test_timing.py`` tests each of those refusals, with a time of zero,
+one picosecond below it and one above. It runs the script again on both
+routed databases and requires the figures of the build, and requires the
+table above to give them. It also requires the script to fail without
+leaving a timing file when the database is missing or is not a database,
+when FLOW_HOME is not set, and when a copy of the routed counter has lost the
+wire from next_inv_9/Y, which then has no parasitics.
+
 Area and footers
 ----------------
 
