@@ -74,7 +74,7 @@ $(COUNTER)/counter.v $(COUNTER)/counter_kit.v &: $(COUNTER_SOURCES)
 
 # Floorplan, place and route the counter, fill its rows and stream its GDS. Each step prints its own lines and
 # leaves the tool's whole output in a log beside its database.
-counter: build/block/counter.gds
+counter: build/block/counter.gds $(COUNTER)/counter.cdl
 	$(BIN)/python -m gusset floorcheck build/block/counter.def
 
 $(COUNTER)/floorplan.odb: block/counter/floorplan.tcl $(COUNTER)/counter.v $(COUNTER_SCRIPTS) $(COUNTER_LEF)
@@ -116,6 +116,10 @@ build/block/%/timing.txt: build/block/%.odb $(TIMING_SOURCES)
 		|| { tail -20 $(@D)/timing.log; exit 1; }
 	grep '^timing:' $(@D)/timing.log
 
+# Write the routed counter's schematic, which sign-off extracts the layout against for the bounce bench
+$(COUNTER)/counter.cdl: build/block/counter.def gusset/netlist.py $(wildcard cells/gusset__*.cdl) $(BIN)/python
+	$(BIN)/python -m gusset schematic $(COUNTER)/counter_power.v --out $@
+
 # Draw the routed counter for its guide
 counter-picture: build/block/counter.gds
 	$(KLAYOUT_PYTHON) block/counter/picture.py --gds $< --out doc/counter.png
@@ -133,7 +137,7 @@ counter-waves: build/block/counter.def $(BIN)/python
 
 # Sign off every configuration, then run the unit tests, which read some figures of those runs, and list what
 # is still open
-test: $(STAMP) build/block/counter.gds
+test: $(STAMP) build/block/counter.gds $(COUNTER)/counter.cdl
 	status=0; \
 	for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	echo "== unit tests"; $(BIN)/python -m pytest || status=1; \

@@ -379,3 +379,48 @@ def counter_next_verilog(netlist: Netlist, gated) -> str:
     lines += [f"    assign {name} = {local(net)};" for name, net in outputs.items()]
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
+
+
+def subcircuit_ports(text: str) -> dict[str, list[str]]:
+    """The port order of every subcircuit in a SPICE or CDL file, by name."""
+    from .spice import joined
+
+    orders = {}
+    for line in joined(text):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            orders[words[1]] = [word for word in words[2:] if "=" not in word]
+    return orders
+
+
+def spice_name(net: str) -> str:
+    """A net bit as the routed layout labels it: count[3] stays count[3]."""
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*(\[[0-9]+\])?", net):
+        raise NetlistError(f"net {net!r} has no SPICE name")
+    return net
+
+
+def write_cdl(netlist: Netlist, orders: dict[str, list[str]], title: str) -> str:
+    """The netlist as one CDL subcircuit, each instance's pins in the order of its cell's subcircuit.
+
+    Every instance is written, fill and tap cells included, and every pin of a cell's subcircuit must be
+    connected, so that the schematic holds each net that the layout draws.
+    """
+    ports = [bit for port in netlist.ports for bit in netlist.bits(port)]
+    lines = [f"* {title}", f".SUBCKT {netlist.module} " + " ".join(spice_name(port) for port in ports)]
+    for instance in netlist.instances:
+        if instance.type not in orders:
+            raise NetlistError(f"{instance.name}: no subcircuit for {instance.type}")
+        order = orders[instance.type]
+        missing = [pin for pin in order if pin not in instance.pins]
+        extra = [pin for pin in instance.pins if pin not in order]
+        if missing or extra:
+            raise NetlistError(f"{instance.name}: pins {' '.join(missing)} of {instance.type} are open"
+                               if missing else f"{instance.name}: {instance.type} has no pins {' '.join(extra)}")
+        for pin in order:
+            if CONSTANT.fullmatch(instance.pins[pin]):
+                raise NetlistError(f"{instance.name}.{pin} is tied to a constant")
+        nets = " ".join(spice_name(instance.pins[pin]) for pin in order)
+        lines.append(f"X{instance.name} {nets} {instance.type}")
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"

@@ -113,6 +113,17 @@ def execute(deck: str, folder: str | Path, timeout: float = TIMEOUT_SECONDS) -> 
     return output
 
 
+def joined(text: str) -> list[str]:
+    """The lines of a SPICE or CDL file, each + continuation joined to the line before it."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def figure_lists(output: str, names: list[str]) -> dict[str, list[float]]:
     """Every value printed as "name = number" under each name, in order; each name at least once."""
     found = {}

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from gusset import spice
 from gusset.cell import Abstract
 from gusset.cells import CELLS
 from gusset.drawing import Box, Pin
@@ -167,12 +168,7 @@ def test_unknown_layer_message():
 
 def schematic_gate_areas(text, name):
     """The gate area in um2, m x W x L summed, that each port of a hand CDL subcircuit drives."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = spice.joined(text)
     heads = [number for number, line in enumerate(lines) if line.split()[:2] == [".SUBCKT", name]]
     if len(heads) != 1:
         raise ValueError(f"{len(heads)} .SUBCKT {name} lines, not one")

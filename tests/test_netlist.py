@@ -229,3 +229,63 @@ def test_cut_keeps_a_port_on_a_clamp_input():
     cut = netlist.counter_next_verilog(netlist.parse(changed(".A(n3), .SLEEP", ".A(enable), .SLEEP")), GUSSET_LOGIC)
     print("next_count[3] straight from enable is cut as it stands")
     assert "assign next_count[3] = enable;" in cut
+
+
+# Block schematic
+
+ORDERS = {
+    "gusset__inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+    "gusset__tap_vgnd": ["VGND", "VNB", "VPWR"],
+}
+
+POWER_TEXT = """module block (A, VDD, VSS, Y);
+ input [1:0] A;
+ inout VDD;
+ inout VSS;
+ output Y;
+ wire mid;
+ gusset__inv_1 first (.A(A[1]), .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD), .Y(mid));
+ gusset__inv_1 second (.Y(Y), .A(mid), .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD));
+ gusset__tap_vgnd tap (.VGND(VSS), .VNB(VSS), .VPWR(VDD));
+endmodule
+"""
+
+
+def test_schematic_orders_each_cells_pins():
+    print("a two-inverter block with a tap: ports by bit, pins in each subcircuit's order, the tap kept")
+    text = netlist.write_cdl(netlist.parse(POWER_TEXT), ORDERS, "block: case")
+    lines = text.splitlines()
+    assert lines[0] == "* block: case"
+    assert lines[1] == ".SUBCKT block A[0] A[1] VDD VSS Y"
+    assert "Xfirst A[1] VSS VSS VDD VDD mid gusset__inv_1" in lines
+    assert "Xsecond mid VSS VSS VDD VDD Y gusset__inv_1" in lines
+    assert "Xtap VSS VSS VDD gusset__tap_vgnd" in lines
+    assert lines[-1] == ".ENDS"
+
+
+@pytest.mark.parametrize("old, new, orders, message", [
+    (".VNB(VSS), .VPB(VDD), .VPWR(VDD), .Y(mid)", ".VNB(VSS), .VPB(VDD), .Y(mid)", ORDERS, "VPWR of gusset__inv_1 are open"),
+    (".VNB(VSS), .VPWR(VDD));", ".VNB(VSS), .VPWR(VDD), .VPB(VDD));", ORDERS, "has no pins VPB"),
+    (".VNB(VSS), .VPWR(VDD));", ".VNB(1'b0), .VPWR(VDD));", ORDERS, "tied to a constant"),
+    ("", "", {"gusset__inv_1": ORDERS["gusset__inv_1"]}, "no subcircuit for gusset__tap_vgnd"),
+])
+def test_schematic_refuses(old, new, orders, message):
+    print(f"refusing: {message}")
+    text = POWER_TEXT.replace(old, new) if old else POWER_TEXT
+    with pytest.raises(NetlistError, match=message):
+        netlist.write_cdl(netlist.parse(text), orders, "block: case")
+
+
+def test_subcircuit_ports_read_continuations_and_skip_parameters():
+    print("a subcircuit split over two lines, with a parameter after its ports")
+    text = ".SUBCKT cell A B\n+ VGND VPWR Y w=1\nM1 Y A VGND VGND nfet\n.ENDS\n.subckt other P\n.ends\n"
+    assert netlist.subcircuit_ports(text) == {"cell": ["A", "B", "VGND", "VPWR", "Y"], "other": ["P"]}
+
+
+def test_schematic_command_refuses_a_missing_netlist(tmp_path):
+    from gusset.__main__ import main
+
+    print("python -m gusset schematic on a netlist that is not there")
+    with pytest.raises(SystemExit, match="nothing.v: No such file"):
+        main(["schematic", str(tmp_path / "nothing.v"), "--out", str(tmp_path / "block.cdl")])
+    assert not (tmp_path / "block.cdl").exists()

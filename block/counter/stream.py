@@ -6,6 +6,11 @@ import sys
 
 import pya
 
+# GDS layers of li1 to met5, and the datatypes of drawn shapes and pins
+METALS = (67, 68, 69, 70, 71, 72)
+DRAWN_DATATYPE = 20
+PIN_DATATYPE = 16
+
 
 def technology(lefs, path):
     """Write the flow's KLayout technology for SKY130 with the block's LEF files and no region layer."""
@@ -41,6 +46,23 @@ def main():
     errors = merge_gds(pya, tech, "", args.def_file, "counter", " ".join(args.gds), "", args.out)
     if errors:
         raise SystemExit(f"stream: {errors} errors")
+
+    # Draw each pin on its metal as well. The flow writes a pin on the pin purpose alone, and its label can sit
+    # past the end of the routed wire, where an extractor that reads only drawn metal finds no net under it.
+    layout = pya.Layout()
+    layout.read(args.out)
+    top = layout.top_cell()
+    drawn = 0
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != PIN_DATATYPE or info.layer not in METALS:
+            continue
+        target = layout.layer(info.layer, DRAWN_DATATYPE)
+        for shape in top.shapes(index).each():
+            top.shapes(target).insert(shape)
+            drawn += 1
+    layout.write(args.out)
+    print(f"stream: drew {drawn} pin shapes on their metal")
 
 
 if __name__ == "__main__":
