@@ -69,20 +69,18 @@ def extraction_variant(ext: str | Path) -> str:
     return rule_table.MAGIC_VARIANTS[match.group(1)]
 
 
-def split_switch(netlist: str, fingers: int, subckt: str = "gusset__slice_footer_x8") -> tuple[str, list[str]]:
-    """The extracted slice with a 0 V source between its virtual ground and each footer finger, and their names.
+def split_switch(netlist: str, fingers: int, subckt: str = "gusset__slice_footer_x8",
+                 virtual: str = "VGND") -> tuple[str, list[str]]:
+    """The extracted block with a 0 V source between its virtual ground and each footer finger, and their names.
 
-    The slice's VSS is also its substrate, so the current of its true ground carries the substrate's share as
-    well as the switch's. The sources read the switch alone. A finger is a DEVICE whose gate is on SLEEP_B,
-    with one of its drain and source on VGND and the other on VSS, and the slice must hold one for each finger.
+    A block's VSS is also its substrate, and in a routed block the true ground of the always-on cells as well,
+    so the current of its true ground carries more than the switch's. The sources read the switch alone. A
+    finger is a DEVICE whose gate is on SLEEP_B, with one of its drain and source on the virtual net and the
+    other on VSS, and the block must hold one for each finger. A DEVICE that has only one of those marks is
+    refused, and one that has neither belongs to an always-on cell. Net names compare without regard to case.
     """
     # Join continuation lines
-    lines = []
-    for line in netlist.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
+    lines = spice.joined(netlist)
 
     # Find the slice's subcircuit
     starts = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", subckt.lower()]]
@@ -95,7 +93,7 @@ def split_switch(netlist: str, fingers: int, subckt: str = "gusset__slice_footer
 
     # Put a source on the VGND side of each finger
     def net(name: str) -> str:
-        return name.split("__")[0]
+        return name.split("__")[0].upper()
 
     sources = []
     for k in range(starts[0] + 1, end):
@@ -103,9 +101,11 @@ def split_switch(netlist: str, fingers: int, subckt: str = "gusset__slice_footer
         if len(words) < 6 or not words[0].upper().startswith("X") or words[5] != DEVICE:
             continue
         drain, gate, source = words[1:4]
-        if net(gate) != "SLEEP_B" or sorted((net(drain), net(source))) != ["VGND", "VSS"]:
+        if net(gate) != "SLEEP_B" and virtual.upper() not in (net(drain), net(source)):
+            continue
+        if net(gate) != "SLEEP_B" or sorted((net(drain), net(source))) != sorted((virtual.upper(), "VSS")):
             raise HandError(f"{subckt} has a {DEVICE} that is not a footer finger: {lines[k]}")
-        side = 1 if net(drain) == "VGND" else 3
+        side = 1 if net(drain) == virtual.upper() else 3
         name = f"Vswitch_{words[0]}"
         node = f"switch_{words[0]}"
         sources.append(name)

@@ -384,6 +384,16 @@ def test_switch_split_on_the_virtual_ground_side():
     assert "X0 VGND SLEEP_B VSS VSS " + FINGER in lines
 
 
+def test_switch_split_passes_over_always_on_devices():
+    print("a block whose virtual ground is VGND_GATED, with an always-on nfet_01v8 on true ground beside the fingers")
+    block = (SLICE.replace("gusset__slice_footer_x8", "counter").replace("VGND__", "vgnd_gated__")
+             .replace("X2 Z0", "X3 Q CLK VSS__label3xt5 VSS__label3xt6 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nX2 Z0"))
+    text, sources = handcalc.split_switch(block, 2, subckt="counter", virtual="VGND_GATED")
+    assert sources == ["Vswitch_X0", "Vswitch_X1"]
+    assert "X3 Q CLK VSS__label3xt5 VSS__label3xt6 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in text.splitlines()
+    assert "Vswitch_X0 vgnd_gated__label1xt0 switch_X0 0" in text.splitlines()
+
+
 @pytest.mark.parametrize("netlist, fingers, why", [
     (SLICE, 3, "2 footer fingers, not 3"),
     (SLICE, 1, "2 footer fingers, not 1"),

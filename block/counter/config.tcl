@@ -6,7 +6,8 @@ set rows_below 1
 set gated_rows 4
 set rows_above 2
 
-# Footer columns, never fewer than the floor that footer_floor works out. FOOTERS overrides the count.
+# Footer columns, as many as the counter's bounce bench needs to hold 50 mV at every corner and never fewer than
+# the floor that footer_floor works out. FOOTERS overrides the count.
 set footers [expr {[info exists ::env(FOOTERS)] ? $::env(FOOTERS) : 2}]
 
 # Largest inv_1 block that one footer_x8 holds at 50 mV, at the binding corner ff_100C_1v95. RATED_CELLS
