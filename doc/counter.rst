@@ -445,7 +445,8 @@ Parameters
        it. rows_below is odd, so that the region starts on a VPWR rail.
    * - footers
      - 2
-     - Footer columns. The environment variable FOOTERS overrides it.
+     - Footer columns, the least count that holds the bounce bench under
+       50 mV at every corner. The environment variable FOOTERS overrides it.
    * - rated_cells
      - 192
      - The footer_x8_rated_cells figure of ``signoff run
@@ -464,10 +465,10 @@ Parameters
 The floorplan stops unless footers is at least the floor of
 ``block/counter/floor.tcl``, the gated cells divided by rated_cells and
 rounded up. Every gated cell counts, because the footers' VGND rails feed all
-four rows of the region. The floor is 1 for the counter's 49 gated cells. The
-block has 2 footers until the counter's own bounce bench sets the count,
-because logic that flip-flops drive switches together on the clock edge and
-draws a higher peak than the chains that rate the footer.
+four rows of the region. The floor is 1 for the counter's 49 gated cells.
+The block has 2 footers, the count that the bounce bench below set, because
+logic that flip-flops drive switches together on the clock edge and draws a
+higher peak than the chains that rate the footer.
 
 Place, route and stream
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -565,6 +566,222 @@ The table gives what the command above printed for the routed counter.
      - 24.5
    * - Taps that reach VSS
      - 16 of 16
+
+Bounce bench
+------------
+
+The logic of the gated region is fed straight from the register, so on a
+clock edge every gate whose inputs move switches within a few gate delays of
+the others. The chains of inv_1 that rate footer_x8 spread their current over
+the clock period instead, so the cells-per-footer floor does not bound the
+counter's bounce. The counter's own bench does. It runs the routed block,
+extracted from its layout, through the two rollover edges at every corner of
+the specification, and the footer count is the least that holds the bounce
+under 50 mV at all of them.
+
+You run it with the rest of sign-off, or alone while you work::
+
+   signoff sim signoff/gusset.toml counter
+
+``[[cell]] counter`` in ``signoff/gusset.toml`` lists the routed GDS as a
+block. Its schematic is ``build/block/counter/counter.cdl``, which
+``python -m gusset schematic`` writes from the routed netlist with power pins,
+each kit cell and gusset cell by its own subcircuit. Sign-off extracts the
+layout with parasitics "rc", so the resistance of the rails, the straps and
+each cell's contacts is in the netlist, and matches it to that schematic.
+``benches/counter.py`` then runs ``benches/counter.sp`` on the extracted
+netlist. It puts a 0 V source in series with every footer finger, so that the
+bench reads the footers' current apart from that of the always-on cells on
+VSS, and it runs ngspice twice at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Run
+     - Register at the start
+     - Clock edges
+   * - 7f
+     - 0x7E
+     - Two, into 0x7F, where every bit of the next count changes, and into
+       0x80
+   * - ff
+     - 0xFF
+     - One, into 0x00
+
+The bench preloads the register with ``.ic`` on the two nodes of each
+sky130_fd_sc_hd__dfrtp_1 slave latch, a_1108_47 and a_1283_21, with the clock
+low. A count from reset through all 256 edges had not finished after nine
+minutes of one core at tt, and the two short runs take about two minutes of
+one core at each corner. The clock
+runs at the corner's clock_period with 100 ps edges, enable is high and the
+block is awake. Each run stops half a period after its last edge, because
+only the always-on register switches on the falling clock edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Figure
+     - Meaning
+   * - bounce_mv
+     - Highest rise above true ground of any piece of VGND_GATED's wiring,
+       that is every node of the net that no transistor terminal touches,
+       over both runs
+   * - bounce_7f_mv, bounce_ff_mv
+     - The same, from the rollover edge of each run to the end of the run
+   * - source_mv
+     - Highest rise of any gated transistor's source, which adds the drop
+       across its own cell's diffusion and contacts to the bounce
+   * - peak_ma, peak_7f_ma, peak_ff_ma
+     - Peak of the summed footer finger currents, over both runs and from
+       each rollover edge
+   * - settle_ns
+     - From the clk port crossing half supply on the edge into 0x7F to the
+       last crossing of any register D input
+   * - count_errors
+     - Readings of the count, before the first edge and a quarter period
+       after each edge, that differ from the count expected
+
+Two rows of ``signoff/gusset.toml`` judge the bench at every corner.
+counter_bounce holds bounce_mv under 50 mV, and counter_count holds
+count_errors at 0, so a bench whose register did not take the preload, or a
+block that miscounts after extraction, fails. The bounce is taken on the
+wiring, as the gated_x8 bench takes it on its slice's VGND pin. A
+transistor's own source sits behind its cell's licon and diffusion, a few
+hundred ohms, and the drop across them is in the cell's characterised delay
+whether its ground is virtual or true. source_mv gives it for reference.
+
+Results
+~~~~~~~
+
+.. _bounce-table:
+
+The table gives the figures of ``signoff run signoff/gusset.toml`` with the
+two footers of ``block/counter/config.tcl``, beside the hand estimate of the
+peak current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - Bounce into 0x80 (mV)
+     - Bounce into 0x00 (mV)
+     - Source rise (mV)
+     - Peak into 0x80 (mA)
+     - Hand estimate into 0x80 (mA)
+     - Peak into 0x00 (mA)
+     - Hand estimate into 0x00 (mA)
+   * - tt_025C_1v80
+     - 23.5
+     - 23.5
+     - 44.4
+     - 0.90
+     - 1.27
+     - 0.91
+     - 1.46
+   * - ss_100C_1v60
+     - 16.2
+     - 16.5
+     - 26.6
+     - 0.49
+     - 0.65
+     - 0.51
+     - 0.75
+   * - ff_n40C_1v95
+     - 31.2
+     - 31.4
+     - 62.4
+     - 1.41
+     - 2.14
+     - 1.44
+     - 2.45
+   * - ff_100C_1v95
+     - 33.7
+     - 35.1
+     - 54.9
+     - 1.21
+     - 1.46
+     - 1.27
+     - 1.68
+
+The bounce binds at ff_100C_1v95, where the footers' channel resistance has
+risen with heat. The register read back correctly before and after every
+edge at every corner.
+
+The hand estimate counts the cells that switch on the edge. A unit-delay run
+of the gated netlist from one count to the next, in which every inv_1 and
+nand2_1 takes one step and glitches count, finds the step in which most
+outputs fall. Over all 256 edges the two rollover edges have the busiest
+steps, 20 falling outputs into 0x80 and 23 into 0x00, and the next is 17,
+into 0xC0 and 0x40. Each falling cell of that step discharges its load, its
+fanout's pin capacitance from Liberty and its wire from the OpenRCX SPEF of
+``make counter-timing``, by the supply over its full-swing fall time. That
+time is the Liberty fall_transition, which runs from 20% to 80% of the
+swing, over 0.6, with the cell's own rising output edge into the same load
+as its input edge. The estimate takes every cell of the step as falling at
+once, and the bench's peak came to between 0.59 and 0.82 of it, because the
+cells of one step fall up to a gate delay apart.
+
+Footer count
+~~~~~~~~~~~~
+
+The count is the least that holds counter_bounce at every corner. The runs
+with one and three footers were made with ``FOOTERS=1`` and ``FOOTERS=3``
+set for ``make counter``, followed by ``signoff sim signoff/gusset.toml
+counter``. The row for two footers is the sign-off run above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 14 16 16
+
+   * - Footers
+     - tt_025C_1v80 (mV)
+     - ss_100C_1v60 (mV)
+     - ff_n40C_1v95 (mV)
+     - ff_100C_1v95 (mV)
+     - Die width (um)
+     - counter_bounce
+   * - 1
+     - 40.0
+     - 28.9
+     - 51.2
+     - 59.3
+     - 60.26
+     - Fails at both fast corners
+   * - 2
+     - 23.5
+     - 16.5
+     - 31.4
+     - 35.1
+     - 60.26
+     - Met
+   * - 3
+     - 17.9
+     - 12.1
+     - 24.7
+     - 26.6
+     - 73.14
+     - Met
+
+A second footer halves the channel resistance but not the bounce, because
+part of it is the rails and straps between the gated cells and the footer
+columns. With a third, the floorplan laid six columns and the die grew by
+12.9 um. The
+fault ``counter_one_footer`` of ``signoff/gusset.toml`` plants the count of
+one in a copy of the project, places and routes it again, and counter_bounce
+must fail there.
+
+The clock edge and the register
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+settle_ns is a second measure of the carry chain that ``make
+counter-timing`` times. On the edge into 0x7F the register's D inputs settled
+3.32 ns after the clk port at tt_025C_1v80 and 5.30 ns at ss_100C_1v60,
+against OpenSTA's arrival at D of 3.144 and 5.242 ns on the worst path, from
+count_reg_0 to count_reg_7. The bench includes the footers and the bounce,
+which OpenSTA does not see.
 
 Timing
 ------
@@ -783,7 +1000,8 @@ The table gives the figures that ``make counter`` wrote to
 
 The footers cost a quarter of the gated logic's area, against 3.6% in the
 rated slice, where one footer serves 192 inv_1. A block this small pays for
-its switches, and the count may rise when the bounce bench sets it.
+its switches. The bounce bench set the count at two, twice the floor of the
+rated block, because the whole region switches on one clock edge.
 
 Sign-off
 --------
@@ -797,11 +1015,15 @@ KLayout deck. LVS tells VGND_GATED from VSS. The fault
 the virtual-ground rails that it crosses, and the routed check must fail it in
 LVS.
 
+The same configuration lists the routed counter as the block ``counter``,
+which the drc, lvs and pex checks take like a cell, and whose bounce bench the
+rows counter_bounce and counter_count judge at every corner. The block has no
+LEF of its own, which sign-off notes. The fault ``counter_one_footer`` must
+fail counter_bounce.
+
 Sign-off cannot tell whether the block sleeps and wakes in the right order,
 how many cells each footer serves, or whether a tap column has lost its strap.
-The gate-level test and the floorplan checks above cover those. The bounce
-bench, which sets the footer count from the counter's own rollover edges, is
-not built yet, and stands under ``block:counter`` in ``signoff/pending``.
+The gate-level test and the floorplan checks above cover those.
 
 Building the next block
 -----------------------
@@ -892,6 +1114,38 @@ and checks of ``gusset/netlist.py`` on small netlists, each with one fault.
        taps the check must name. A copy of the routed DEF with one tap
        column's strap removed must fail, and a missing or garbled DEF or LEF
        must fail.
+
+``tests/test_counter_bounce.py`` tests the bounce bench's parts on small
+cases and holds the sign-off run's figures to the hand figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - What it does
+   * - Probes
+     - On a small extracted netlist, a source on each footer finger and the
+       three probes before ``.ends``, with the wiring and the transistor
+       terminals of VGND_GATED told apart. A wrong finger count, a virtual
+       ground without transistors and a netlist without the counter or
+       ``.ends`` must fail.
+   * - Runs
+     - The preload of 0x7E, and refusals of a count past eight bits and of a
+       run without edges. The figures of a run, and refusals of an ngspice
+       error, a failed measure, a missing, repeated or unreadable figure,
+       and settle_ns in a run of one edge. The worst of both runs is taken
+       with the larger run first and second.
+   * - Hand estimate
+     - The busiest unit-delay step of small chains, a loop that must fail,
+       the SPEF reader and its refusals, and one falling inv_1 worked out
+       from its Liberty tables by hand. On the routed counter, the bench's
+       peak on each rollover edge lies between 0.5 and 1.0 of the hand
+       estimate at every corner.
+   * - Static timing
+     - settle_ns lies within 15% of OpenSTA's arrival at D at tt and ss.
+   * - Guide
+     - The bounce table above gives the run's figures and hand estimates.
 
 Two deliberate test bugs in ``tests/faults/`` must fail the netlist tests. The
 two that the gate-level test must fail are in its own section above.

@@ -619,9 +619,17 @@ will cover them.
        rollover edges at every corner. The cells-per-footer floor stays as a
        floor, and the study rates each footer by the peak current that it
        carries at 50 mV.
-     - ``block:counter`` and ``study:sizing``. The routed counter has two
-       footers for 49 gated cells, against a floor of one, until the bench
-       sets the count.
+     - The counter's bounce bench, ``benches/counter.py``, in ``signoff
+       run signoff/gusset.toml``. On the netlist extracted from the routed
+       layout it bounced 23.5, 16.5, 31.4 and 35.1 mV at tt_025C_1v80,
+       ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 with two footers, which
+       the row counter_bounce holds under 50 mV. With one footer it bounced
+       59.3 mV at ff_100C_1v95, so the bench set the count at two, and the
+       fault ``counter_one_footer`` must fail the row.
+       ``tests/test_counter_bounce.py`` holds the peak current on each
+       rollover edge to a hand estimate from the cells that switch. The
+       rating of each footer by its peak current stands under
+       ``study:sizing``.
    * - **S2** make corners and make mc as a runner of the project's own
      - Serious
      - A worker pool, run folders, seeds and readers of ngspice output would

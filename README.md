@@ -10,7 +10,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, Python 3.11, KLayout, Magic, Netgen, 
 
 | Command | What it does |
 |---|---|
-| `make` | Creates `.venv`, installs the package, builds every cell and the footer's slice into `build/gds`, `build/lef`, `build/verilog` and `build/cells`, builds the FET test structures into `build/fet`, characterises every cell into `build/lib`, characterises the kit's reference cells into `build/kitref`, and places and routes the counter block into `build/block` |
+| `make` | Creates `.venv`, installs the package, builds every cell and the footer's slice into `build/gds`, `build/lef`, `build/verilog` and `build/cells`, builds the FET test structures into `build/fet`, characterises every cell into `build/lib`, characterises the kit's reference cells into `build/kitref`, places and routes the counter block into `build/block`, writes its schematic, and times it beside the same logic on the kit's cells |
 | `make test` | Runs `signoff run` on every configuration in `signoff/`, then the unit tests, some of which read the figures of that run, and prints the open items |
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every figure, cell, fault, study and view of the specification that is not met or built yet.
@@ -171,7 +171,9 @@ Sign-off simulates the tables again in its arcs check, and it passes at every co
 
 ## Counter block
 
-The counter is an 8-bit counter whose next-state logic runs on inv_1 and nand2_1 in a footer-gated region, behind a clamp0_1 on each of its nine outputs, with the kit's sky130_fd_sc_hd__dfrtp_1 as its register. `make counter` synthesises it, places and routes it with OpenROAD in a region of four gated rows between always-on rows, fills the gated rows with gusset's fill and the always-on rows with the kit's, and streams `build/block/counter.gds` with KLayout. Sign-off's routed check holds that block to the kit's DRC and to LVS, and finds every row cell of the library in it. `doc/counter.rst` gives its ports, its sleep sequence, the synthesis steps, the floorplan with a picture of the routed layout, its area and footers, and the tests. `make counter` ends with `python -m gusset floorcheck`, which reads the routed DEF and fails unless each footer serves no more than its rated cells and every tap_vgnd reaches the VSS pin through metal. `tests/test_gatesim.py` runs the routed netlist with power pins in Icarus Verilog through a count, a sleep and a wake, with models that drive X while a cell's rails are not at true levels, and fails on any X at an always-on input or a block output. The deliberate test bugs `tests/faults/counter_next_rewired.patch` and `counter_tc_tied_low.patch` are planted by `tests/test_counter.py`, `footer_sleep_b_on_sleep.patch` and `missing_d_clamp.patch` by `tests/test_gatesim.py`, and `virtual_ground_on_true_ground.patch` by sign-off.
+The counter is an 8-bit counter whose next-state logic runs on inv_1 and nand2_1 in a footer-gated region, behind a clamp0_1 on each of its nine outputs, with the kit's sky130_fd_sc_hd__dfrtp_1 as its register. `make counter` synthesises it, places and routes it with OpenROAD in a region of four gated rows between always-on rows, fills the gated rows with gusset's fill and the always-on rows with the kit's, and streams `build/block/counter.gds` with KLayout. Sign-off's routed check holds that block to the kit's DRC and to LVS, and finds every row cell of the library in it. `doc/counter.rst` gives its ports, its sleep sequence, the synthesis steps, the floorplan with a picture of the routed layout, its area and footers, and the tests. `make counter` ends with `python -m gusset floorcheck`, which reads the routed DEF and fails unless each footer serves no more than its rated cells and every tap_vgnd reaches the VSS pin through metal. `tests/test_gatesim.py` runs the routed netlist with power pins in Icarus Verilog through a count, a sleep and a wake, with models that drive X while a cell's rails are not at true levels, and fails on any X at an always-on input or a block output. The deliberate test bugs `tests/faults/counter_next_rewired.patch` and `counter_tc_tied_low.patch` are planted by `tests/test_counter.py`, `footer_sleep_b_on_sleep.patch` and `missing_d_clamp.patch` by `tests/test_gatesim.py`, and `virtual_ground_on_true_ground.patch` and `counter_one_footer.patch` by sign-off.
+
+Sign-off also extracts the routed counter as the block `counter`, and its bounce bench, `benches/counter.py` with `benches/counter.sp`, runs the extracted netlist through the 0x7F to 0x80 and 0xFF to 0x00 edges at every corner. The rows counter_bounce and counter_count of `signoff/gusset.toml` hold the virtual ground's wiring under 50 mV and the count right after every edge, and the bench set the footer count at two, the least that holds. `make counter-timing` extracts the routed counter with OpenRCX and times it with OpenSTA at tt_025C_1v80 and ss_100C_1v60, beside the same logic placed and routed on the kit's inv_1 and nand2_1. Its figure is the least clock period of the register-to-register paths, and the I/O paths are not constrained. `doc/counter.rst` gives the bounce, the peak current beside its hand estimate, the footer count and the clock periods.
 
 ## How the generator is built
 
@@ -200,12 +202,14 @@ The counter is an 8-bit counter whose next-state logic runs on inv_1 and nand2_1
 | `lib/` | The Liberty of each corner, which sign-off holds equal to a fresh characterisation |
 | `tests/faults/` | Deliberate test bugs, each a patch that sign-off or a test plants in a copy of the project and must catch |
 | `rtl/counter.v`, `block/counter/synth.tcl`, `block/counter/nand_map.v` | The counter's RTL, its Yosys script and the gate map onto inv_1 and nand2_1 |
-| `gusset/netlist.py` | A reader of flat gate-level netlists and the counter's netlist checks |
+| `gusset/netlist.py` | A reader of flat gate-level netlists, the counter's netlist checks, and the writer of a routed block's schematic |
 | `block/counter/*.tcl` | The counter's floorplan, placement and routing in OpenROAD, and its parameters |
 | `block/counter/stream.py`, `block/counter/picture.py` | The counter's GDS stream and the picture in its guide, in KLayout |
 | `gusset/block.py` | A reader of the routed DEF and of the block's figures, and the check that every cell stands on its side of the gated region |
 | `gusset/floorcheck.py` | The routed block's checks of the cells per footer and of a metal path from every tap to VSS |
 | `block/counter/waves.py` | The sleep and wake picture in the counter's guide, drawn from the gate-level test's VCD |
+| `benches/counter.py`, `gusset/bounce.py` | The counter's bounce bench runner, its probes of the extracted netlist, and the hand estimate of its peak current |
+| `block/counter/timing.tcl`, `block/counter_kit/flow.tcl`, `gusset/timing.py` | The counters' extraction and timing with OpenRCX and OpenSTA, the kit-cell counter's place and route, and the reader of their figures |
 
 `python -m gusset build` writes the layout, LEF and Verilog of every cell, the switch site's LEF, and each slice's layout, LEF and schematic. Each simulation that sign-off runs sets gmin and abstol to 1e-15, because ngspice's default gmin adds more current to a reverse-biased junction than the sleep currents that the library is judged on.
 
