@@ -50,3 +50,15 @@ proc gated_instances {} {
     }
     return $found
 }
+
+# Route the signals on met1 to met4 into the build folder, and stop if a violation is left
+proc route_signals {step} {
+    global build
+    set_routing_layers -signal met1-met4
+    global_route -congestion_iterations 50
+    detailed_route -output_drc [file join $build route_drc.rpt] -verbose 0
+    set violations [detailed_route_num_drvs]
+    if {$violations > 0} {
+        error "$step: $violations violations left after detailed routing"
+    }
+}

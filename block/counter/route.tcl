@@ -9,13 +9,7 @@ set threads [expr {[info exists ::env(THREADS)] ? $::env(THREADS) : 2}]
 set_thread_count $threads
 
 # Route the signals on met1 to met4
-set_routing_layers -signal met1-met4
-global_route -congestion_iterations 50
-detailed_route -output_drc [file join $build route_drc.rpt] -verbose 0
-set violations [detailed_route_num_drvs]
-if {$violations > 0} {
-    error "route: $violations violations left after detailed routing"
-}
+route_signals route
 
 # Fill every row with gusset fill and keep it only in the region, then fill every row with the kit's fill and
 # keep that only outside. filler_placement has no region option and does not see fill that it placed before.

@@ -51,13 +51,7 @@ detailed_placement
 check_placement -verbose
 
 # Route the signals on met1 to met4
-set_routing_layers -signal met1-met4
-global_route -congestion_iterations 50
-detailed_route -output_drc [file join $build route_drc.rpt] -verbose 0
-set violations [detailed_route_num_drvs]
-if {$violations > 0} {
-    error "counter_kit: $violations violations left after detailed routing"
-}
+route_signals counter_kit
 puts "counter_kit: routed with no violation"
 
 # Fill the rows with the kit's fill
