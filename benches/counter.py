@@ -7,6 +7,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+
+# Import the package beside this bench. The environment's editable install points at the project it was made
+# in, while sign-off runs a planted fault's bench in a copy whose package the patch may change.
 sys.path.insert(0, str(ROOT))
 
 from gusset import bounce  # noqa: E402

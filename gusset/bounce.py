@@ -5,6 +5,7 @@ from __future__ import annotations
 import re
 
 from .handcalc import HandError, split_switch
+from .netlist import CELL_PINS
 from .spice import SpiceError, figure_lists, joined
 
 VIRTUAL = "VGND_GATED"
@@ -159,7 +160,7 @@ def figures(log: str, edges: int) -> dict[str, float]:
 # Logic of the gated region
 
 def _inputs_of(instance) -> tuple[str, ...]:
-    return ("A",) if instance.type == "gusset__inv_1" else ("A", "B")
+    return CELL_PINS[instance.type][0]
 
 
 def _gated(netlist) -> list:
@@ -245,7 +246,7 @@ def pin_loads(netlist, library) -> dict[str, float]:
     for instance in netlist.instances:
         if instance.type not in GUSSET_LOGIC + (CLAMP,):
             continue
-        for pin in _inputs_of(instance) if instance.type != CLAMP else ("A",):
+        for pin in _inputs_of(instance):
             try:
                 capacitance = library.cell(instance.type).pin(pin).number("capacitance")
             except LibertyError as error:
