@@ -138,17 +138,20 @@ matters. The block expects the following sequence.
      - The footers close and pull VGND_GATED to VSS within the footer's wake
        time, and the gated logic settles on the held count.
    * - 5
-     - Lower SLEEP once VGND_GATED has settled
+     - Lower SLEEP once the gated logic has settled
      - The clamps pass the next count and tc again.
    * - 6
      - Start the clock
      - The count goes on from where it stopped.
 
 Steps 1 to 3 put the block to sleep and steps 4 to 6 wake it. Keep at least
-the footer's wake time between steps 4 and 5. The footer_x8 datasheet gives
-that time at each corner as the gated_x8 bench's ``wake_ns``. If you lower
-SLEEP earlier, the clamps pass the unknown outputs of logic that is not yet
-powered to the D inputs and to tc.
+the footer's wake time, with SLEEP_B from sleep_b_buffer, plus the delay of
+the longest path through the gated logic between steps 4 and 5. In sleep the
+gated nodes float up towards VPWR, so the logic glitches until it settles. The
+footer_x8 datasheet gives the wake time at each corner as the gated_x8 bench's
+``wake_ns`` for an ideal 100 ps SLEEP_B edge at the pin. If you lower SLEEP
+earlier, the clamps pass the unknown outputs of logic that has not settled to
+the D inputs and to tc.
 
 .. figure:: counter_sleep.svg
    :width: 100%

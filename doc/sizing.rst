@@ -13,17 +13,18 @@ tables are written by ``make sizing`` and included from
 The rated block
 ---------------
 
-footer_x8 is rated on its slice, the test structure that
-``gusset/slices.py`` builds and that sign-off extracts with its wire
-resistance. The footer stands in the middle of a row pair whose outer rails
-are the virtual ground VGND and whose middle rail is VPWR. Chains of 16 inv_1
-fill the two rows on both sides of it, each cell driving the next, and
-tap_vgnd columns stand at both ends of each row segment and after every six
-inv_1. Chain n goes to quarter n mod 4 of the row pair, in the order lower
-left, lower right, upper left and upper right, and in each quarter the first
-chain lies farthest from the footer. The gated_x8 bench reads the virtual
-ground at the slice's VGND label, in the first site of the lower rail, which
-is the point farthest from the footer.
+footer_x8 is rated on its slice, the test structure that ``gusset/slices.py``
+builds and that sign-off extracts with its wire resistance. The footer stands
+in the middle of a row pair whose outer rails are the virtual ground VGND and
+whose middle rail is VPWR. Chains of 16 inv_1 fill the two rows on both sides
+of it, each cell driving the next, and tap_vgnd columns stand at both ends of
+each row segment and after every six inv_1. The last inv_1 of each chain
+drives no load, and the rated figures hold for that workload only. Chain n
+goes to quarter n mod 4 of the row pair, in the order lower left, lower right,
+upper left and upper right, and in each quarter the first chain lies farthest
+from the footer. The gated_x8 bench reads the virtual ground at the slice's
+VGND label, in the first site of the lower rail, which is the point farthest
+from the footer.
 
 The workload is part of the specification. Every chain starts on the same
 clock edge, and every cell toggles once in each clock period, which is 10 ns

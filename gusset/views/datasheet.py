@@ -58,10 +58,10 @@ BENCHES = {
         Row("footer_x8_bounce", "bounce_mv", "Bounce of the virtual ground, rated block"),
         Row("footer_x8_rated_cells", "rated_cells", f"Rated inv_1 cells, where the search stops at {SEARCH_STOP}"),
         Row("footer_x8_peak_ratio", "peak_ratio", "Peak over average ground current", ("ss_100C_1v60",)),
-        Row("footer_x8_wake", "wake_ns", "Wake time"),
+        Row("footer_x8_wake", "wake_ns", "Wake time, SLEEP_B from an ideal 100 ps ramp at the pin"),
         Row("footer_x8_sleep_leak", "gating_ratio", "Supply current in sleep over that with the switch on"),
         Row("footer_x8_kit_leak", "kit_ratio", "Supply current in sleep over that of as many kit inv_1"),
-        Row("footer_x8_inrush", "inrush_ma", "Peak current through the switch on waking"),
+        Row("footer_x8_inrush", "inrush_ma", "Peak current into VSS on waking, same edge"),
     )),
     "gusset__clamp0_1": Bench("clamp", "the extracted cell", (
         Row("clamp_float", "float_na", "Supply current in sleep, A at half supply"),

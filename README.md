@@ -94,7 +94,7 @@ Every source and drain stripe is strapped on met1 with mcons along its length. T
 
 `gusset/slices.py` builds gusset__slice_footer_x8, the footer's rated block as a real row pair. footer_x8 stands in the middle, 12 chains of 16 inv_1 share the four quarters around it, and a tap_vgnd column stands at both ends of each quarter and after every 6 inv_1. Each stage drives the next over met1, and a met2 strap along the middle rail joins every tap column's VNB to the footer's VSS. The slice is 191.36 by 5.44 um. Sign-off lists it as a block with a schematic that the generator writes from the circuit (`cells/gusset__slice_footer_x8.cdl`) and extracts it flat with wire resistance, as it does the footer. Its Verilog model passes each chain's input to its output while SLEEP_B is high, and sign-off's logic check drives the slice through five input vectors with SLEEP_B high and the virtual ground left to the footer.
 
-`benches/gated_x8.sp` runs the slice with every chain started by one clock edge of 100 ps and every cell toggling once per clock period. The period is the corner's clock_period parameter in the specification, 17 ns at ss_100C_1v60 and 10 ns at the other corners, so that the slower chains at ss still peak at ten times their average current. The bench reads it through `.csparam`, and each run holds two periods. It reads the virtual ground at the far end of the lower rail, where the rise is highest. It then tries one chain more on the same rail to give the rated count. Where the block itself exceeds 50 mV, it holds chains idle instead, from the count that a bounce in proportion to the chains would allow, until it finds the largest count that holds. The wake run starts from the operating point with the switch off. It counts the whole run as the wake time unless the virtual ground starts at its sleep level and ends below a tenth of the supply. The sleep figures are operating points with SLEEP_B low, averaged over both input states. The kit's figure comes from one sky130_fd_sc_hd__inv_1 in each input state on true rails in the same deck, scaled to the slice's 192 cells, because ngspice drops an instance multiplier inside the kit's device subcircuits, and 448 idle copies doubled the time of every transient on the earlier slice of 224 cells. The deck also measures footer_x8 alone, switched on with 50 mV across it and switched off with the full supply across it.
+`benches/gated_x8.sp` runs the slice with every chain started by one clock edge of 100 ps and every cell toggling once per clock period, with the chain outputs Z0 to Z11 left open. The period is the corner's clock_period parameter in the specification, 17 ns at ss_100C_1v60 and 10 ns at the other corners, so that the slower chains at ss still peak at ten times their average current. The bench reads it through `.csparam`, and each run holds two periods. It reads the virtual ground at the far end of the lower rail, where the rise is highest. It then tries one chain more on the same rail to give the rated count. Where the block itself exceeds 50 mV, it holds chains idle instead, from the count that a bounce in proportion to the chains would allow, until it finds the largest count that holds. The wake run starts from the operating point with the switch off. It counts the whole run as the wake time unless the virtual ground starts at its sleep level and ends below a tenth of the supply. The sleep figures are operating points with SLEEP_B low, averaged over both input states. The kit's figure comes from one sky130_fd_sc_hd__inv_1 in each input state on true rails in the same deck, scaled to the slice's 192 cells, because ngspice drops an instance multiplier inside the kit's device subcircuits, and 448 idle copies doubled the time of every transient on the earlier slice of 224 cells. The deck also measures footer_x8 alone, switched on with 50 mV across it and switched off with the full supply across it.
 
 The table gives the figures of `signoff run signoff/gusset.toml` on the extracted slice. The peak ratio is judged at ss only. Its values at the other corners, the bounce with a 13th chain and the figures of footer_x8 alone come from the bench's run logs of the same run. The bench takes the peak ratio from the current of the true ground source. The slice's VSS is also its substrate, so that current carries the substrate's share as well as the switch's. `tests/test_gated.py` puts a 0 V source between VGND and each footer finger of the same run's extracted slice and runs the same workload at ss_100C_1v60. There the ground current has the same mean as the switch's own and a peak 3.0% lower, so the switch's ratio is 11.84 against the table's 11.49, and the test holds it to the row's limits. The same split of the other corners' decks, run once outside the tests, gave a ground peak 3.0% lower at tt_025C_1v80, 1.5% at ff_n40C_1v95 and 0.8% at ff_100C_1v95.
 
@@ -106,13 +106,15 @@ The in-rush figure comes from the same ground current, and on waking it reads we
 | Bounce with a 13th chain (mV) | 36.81 | 27.51 | 44.01 | 51.74 | |
 | Peak over average ground current | 10.74 | 11.49 | 15.76 | 7.78 | 10 to 12 at ss |
 | Rated inv_1 cells | at least 208 | at least 208 | at least 208 | 192 | at least 32 |
-| Wake time (ns) | 0.093 | 0.107 | 0.082 | 0.130 | at most 5 |
-| In-rush current (mA) | 4.28 | 2.70 | 6.47 | 5.66 | at most 20 |
+| Wake time, SLEEP_B from an ideal 100 ps ramp at the pin (ns) | 0.093 | 0.107 | 0.082 | 0.130 | at most 5 |
+| Peak current into VSS on waking, same edge (mA) | 4.28 | 2.70 | 6.47 | 5.66 | at most 20 |
 | Sleep current of the slice (nA) | 0.00855 | 0.764 | 0.000065 | 1.38 | |
 | Sleep over switched-on current | 3.6e-5 | 1.2e-3 | 6.9e-7 | 2.7e-5 | at most 0.01 |
 | Sleep over 192 kit inv_1 | 0.055 | 1.23 | 0.00014 | 0.062 | at most 1, a stretch limit |
 | footer_x8 alone, on-resistance with 50 mV across it (ohm) | 37.5 | 51.2 | 28.7 | 40.6 | |
 | footer_x8 alone, off current with the full supply across it (pA) | 9.84 | 402 | 0.074 | 1077 | |
+
+A slower SLEEP_B edge, such as that of the buf_2 that drives a block's footers, lengthens the wake time.
 
 The bounce binds at ff_100C_1v95. There the footer's channel resistance is highest against the logic's peak current, and a 13th chain takes the bounce past 50 mV, so the rated block is 12 chains, 192 inv_1. footer_x8 keeps its eight fingers and is rated for fewer cells, rather than growing its channel to hold the 224 cells that it held at the three other corners. Its name then keeps saying what it is, and a block that needs more cells per footer column takes footer_x16. The footer's 35.03 um2 is 3.6% of the 960.92 um2 of the 192 inv_1 it serves, and 3.5% once the slice's 36 tap_vgnd cells are counted in. The bench's search stops one chain past the slice, so at the other corners the rated count is only known to be at least 208. At ss_100C_1v60 the virtual ground floats to 1.38 V in sleep, and the low-Vt n+ diffusions leak into the grounded substrate as much again as the footer's channel, so the slice draws slightly more than the kit's inverters there.
 
